@@ -1,0 +1,112 @@
+import math
+import re
+
+BITS = 10
+FULL = 1 << BITS
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)")
+
+
+class MeasureError(Exception):
+    """A log that cannot give the figure asked of it."""
+
+
+# TRANSFER FUNCTION
+
+def lsb(vref):
+    return 2.0 * vref / FULL
+
+
+def threshold(code, vref):
+    """Differential input at which the converter moves from code - 1 to code."""
+    return vref * (2 * code - (FULL - 1)) / FULL
+
+
+def code_centre(code, vref):
+    return threshold(code, vref) + lsb(vref) / 2
+
+
+def ideal_code(vdiff, vref):
+    code = math.floor((FULL * vdiff / vref + FULL - 1) / 2)
+    return min(max(code, 0), FULL - 1)
+
+
+# LOG READING
+
+def read_values(text, names):
+    """The last value printed as 'name = number' for each name; a missing or unreadable one fails."""
+    found = {}
+    for line in text.splitlines():
+        match = VALUE_LINE.match(line)
+        if match:
+            found[match[1].lower()] = float(match[2])
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise MeasureError(f"no value for {', '.join(missing)} in the log")
+    values = {name: found[name.lower()] for name in names}
+    if not all(math.isfinite(value) for value in values.values()):
+        raise MeasureError(f"a value is not finite: {values}")
+    return values
+
+
+def code_from_bits(levels, vdd):
+    """Offset-binary code from dout[9:0] voltages, MSB first; a level between the rails is no code."""
+    if len(levels) != BITS:
+        raise MeasureError(f"expected {BITS} bit levels, got {len(levels)}")
+    code = 0
+    for level in levels:
+        if level > 0.8 * vdd:
+            bit = 1
+        elif level < 0.2 * vdd:
+            bit = 0
+        else:
+            raise MeasureError(f"bit level {level:.3f} V is neither 0 nor 1 at vdd = {vdd} V")
+        code = code << 1 | bit
+    return code
+
+
+# FIGURES
+
+def worst_error_lsb(codes, expected):
+    """Largest |code - expected| over the cases; both lists in the same order."""
+    if not codes or len(codes) != len(expected):
+        raise MeasureError("codes and expected codes differ in number, or are empty")
+    return max(abs(code - want) for code, want in zip(codes, expected))
+
+
+def power_uw(supplies):
+    """Power in uW from (volts, average source current in A) pairs.
+
+    ngspice gives a source that delivers power a negative current, so the sign
+    is turned here; a supply that comes out absorbing power means a swapped node
+    or a wrong window and is refused.
+    """
+    total = 0.0
+    for volts, current in supplies:
+        delivered = -volts * current
+        if delivered < 0:
+            raise MeasureError(f"the {volts} V supply absorbs {-delivered * 1e6:.1f} uW")
+        total += delivered
+    return total * 1e6
+
+
+def correct_decisions(observed, expected):
+    if len(observed) != len(expected):
+        raise MeasureError("observed and expected decisions differ in number")
+    return sum(int(got == want) for got, want in zip(observed, expected))
+
+
+def decision_from_level(level, vdd):
+    if level > 0.8 * vdd:
+        return 1
+    if level < 0.2 * vdd:
+        return 0
+    raise MeasureError(f"test_cmp level {level:.3f} V is neither 0 nor 1")
+
+
+def analysis_seconds(text):
+    match = re.search(rf"Total analysis time \(seconds\) = ({NUMBER})", text)
+    if not match:
+        raise MeasureError("the log gives no analysis time")
+    return float(match[1])

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. They worked concrete cases by hand and ran no simulation. The table keeps each fault they showed, the fix that the design carries, and the bench or run that covers it. A second reading of the plan added three cases (S1 to S3), which are kept at the end.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - A shorted or misspaced comparator_core layout passes, because a configuration of kind models runs no DRC, LVS or extraction.
+     - comparator_core gets its own configuration of kind analog once it is drawn, and rolsar.toml takes its layout key.
+     - Not built yet. The drawn core, its configuration and the layout fault stand in signoff/pending.
+   * - R2
+     - high
+     - With one shifter output the decision line is 1 throughout reset, so a decision of one sign gives no edge to time, and the logic cannot tell a late decision from a 1.
+     - down_shifter gives dec_p and dec_n, both 1 in reset, and exactly one falls on a decision. sar_ctrl reads equal values as undecided. Long-L PMOS limit the reset current.
+     - decide bench at +1 mV and -1 mV (decision_ns is the later of the two).
+   * - R3
+     - high
+     - An NMOS StrongARM whose inputs sit near vdda - 0.3 V runs its pair at 2.4 V overdrive, with a first-phase gain of 0.8 and about 19 mV offset, 2.7 mV at the comparator input through A_0 = 6.9.
+     - The latch tail is a current source from the bias, so the pair runs near 0.2 V overdrive.
+     - offset_sigma at tt, ss_cold and ff_hot (30 samples each).
+   * - R4
+     - high
+     - A_0 = 10 at tt falls to 6.9 at ff_hot, so the true offset sigma is 1.48 mV and the noise 120 uV.
+     - A_0 is designed to at least 10 at ff_hot, and the true offset sigma to at most 1.15 mV.
+     - noise and offset_sigma rows at ff_hot.
+   * - R5
+     - high
+     - After a long idle at ss_cold the collectors float to about 2.4 V, and at the first turn-on Vce peaks at 1.58 to 1.65 V.
+     - A keep-alive sink of about 0.2 uA on each collector. The vce bench starts from a DC state with the tail off.
+     - vce_max at every corner.
+   * - R6
+     - medium
+     - One sampling phase for top_switch and input_tg lets the lighter input_tg open first, with signal-dependent charge injection.
+     - Four up_shifters (smp_top, smp_in, pre_en, lat). top_switch opens at r1 and input_tg at f1.
+     - converter bench, sampling_order row (sample_order_ns, the time from top_switch opening to input_tg opening).
+   * - R7
+     - medium
+     - The preamplifier outputs decay only through R_L C_L between decisions, so about 0.66 LSB remains at ss_cold and code 767 reads 768.
+     - An equalising switch while the preamplifier is off, and the tail turns off at done.
+     - carry_cases row (codes 255 and 767) in the converter bench.
+   * - R8
+     - medium
+     - At 125 C with the slow HBT the base charge of a 50 ns on-time is 0.65 LSB.
+     - Tail off at done. The model carries a base-charge term.
+     - Converter run at 125 C with the slow HBT: not run yet, listed in signoff/pending.
+   * - R9
+     - medium
+     - CI time was undercounted, and one large plate per bit would miss the perimeter term (25 LSB at the MSB).
+     - CPU seconds per simulated microsecond measured first. One kit cap_cmim per bit with m = 2^i, checked against repeated units.
+     - README (CPU time, CI wall time). dac_units bench (m against repeated units).
+   * - R10
+     - medium
+     - pre_en high with floating top plates (late vdd, a stopped clock, an open reset value) drains the top plates until Vce exceeds 1.5 V.
+     - Reset leaves the converter tracking with pre_en low. The up_shifter leakers hold that state without vdd.
+     - shifter bench (outputs with vdd absent). The reset test and the power-up run are not built yet and stand in signoff/pending.
+   * - R11
+     - medium
+     - Forced code 0 at full scale holds the top plates at 0.53 and 2.47 V for a whole test frame, reverse-biasing a base-emitter junction by 1.6 to 1.8 V.
+     - Test mode returns to tracking at f2, and the test register resets to 512.
+     - vce bench case with vbe_reverse_max_v.
+   * - R12
+     - medium
+     - At ss, -40 C, vdd 1.08 V with vdda 3.63 V the up_shifter's PMOS is 1.7 times stronger against its NMOS than ss_cold proves.
+     - Current-limited PMOS loads in the up_shifter.
+     - up_shifter_delay row, at vdda 2.97 V and 3.63 V at every corner.
+   * - S1
+     - high
+     - A clock that stops after f5 leaves pre_en high and the tail on while the top plates float. The emitter falls within about 1 ms and Vce reaches about 1.7 V.
+     - A clock-loss detector that forces the reset state within microseconds, and clock stops in both phases in the vce bench.
+     - Not built yet. Listed in signoff/pending.
+   * - S2
+     - high
+     - Test mode at 125 C with a forced code far from the input (code 0, vinp = 1 V, vinn = 0) forward-biases a base-collector junction, so the decision can be wrong, and reverse-biases the other base-emitter junction by 1.5 V.
+     - A clamp, enabled in test mode only, that limits the top-plate difference to about 1 V and keeps its sign, and tests of codes 0 and 1023 at opposite full-scale inputs.
+     - Not built yet. Listed in signoff/pending.
+   * - S3
+     - medium
+     - With vdd absent the sg13_lv PMOS of each bottom-plate driver sees 0 V on its gate, so vref reaches the bottom plates and the inputs, and its source-to-well junction feeds the dead vdd rail.
+     - vref enters the drivers through an sg13_hv switch that the leakers hold open while vdd is absent. Limits on vref and input current in the power-up run.
+     - Not built yet. Listed in signoff/pending.

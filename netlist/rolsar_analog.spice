@@ -1,0 +1,28 @@
+.subckt rolsar_analog vinp vinn vref vcm ibias smp_top_n smp_in_n pre_en lat
++ dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ dec_p dec_n vdd vdda vss
+
+* LEVEL SHIFTERS
+* smp_top and smp_in arrive inverted and are taken from out_b, so that the
+* leakers hold both switches closed while vdd is absent.
+xup_top smp_top_n smp_top_b smp_top vdd vdda vss up_shifter
+xup_in smp_in_n smp_in_b smp_in vdd vdda vss up_shifter
+xup_pre pre_en pre_en_a pre_en_b vdd vdda vss up_shifter
+xup_lat lat lat_a lat_b vdd vdda vss up_shifter
+
+* DAC
+* The drivers are enabled whenever the input switches are open.
+xdac_p top_p vinp vcm dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 smp_in_n smp_top smp_in smp_in_b vref vdd vdda vss cdac
+xdac_n top_n vinn vcm dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 smp_in_n smp_top smp_in smp_in_b vref vdd vdda vss cdac
+
+* COMPARATOR
+* The P top plate falls when the input lies above the trial threshold, so it
+* goes to the inverting input: dec_p falls for a decision of 1.
+xcomp top_n top_p pre_en_a pre_en_b lat_a dec_p dec_n nbias vcasc vdd vdda vss comparator_core
+xbias ibias vcm nbias vcasc vdda vss bias
+
+* WIRE LOADS
+cw_top_p top_p vss 40f
+cw_top_n top_n vss 40f
+
+.ends rolsar_analog

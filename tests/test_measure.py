@@ -1,0 +1,117 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+VREF = 1.0
+
+
+# TRANSFER FUNCTION
+
+def test_code_centres_give_their_code():
+    for code in (0, 12, 255, 511, 512, 767, 1012, 1023):
+        assert measure.ideal_code(measure.code_centre(code, VREF), VREF) == code
+
+
+def test_zero_input_is_mid_code_511():
+    assert measure.ideal_code(0.0, VREF) == 511
+    assert measure.threshold(512, VREF) == pytest.approx(VREF / 1024)
+
+
+def test_lsb_is_two_vref_over_1024():
+    assert measure.lsb(VREF) == pytest.approx(1.953125e-3)
+
+
+def test_over_range_saturates():
+    assert measure.ideal_code(1.5, VREF) == 1023
+    assert measure.ideal_code(-1.5, VREF) == 0
+
+
+def test_sign_of_input_sets_the_half():
+    assert measure.ideal_code(0.25, VREF) > 511 > measure.ideal_code(-0.25, VREF)
+
+
+# LOG READING
+
+def test_bits_read_msb_first():
+    vdd = 1.2
+    levels = [vdd if bit == "1" else 0.0 for bit in "1000000011"]
+    assert measure.code_from_bits(levels, vdd) == 515
+
+
+def test_mid_level_bit_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.code_from_bits([0.6] + [0.0] * 9, 1.2)
+
+
+def test_wrong_bit_count_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.code_from_bits([0.0] * 9, 1.2)
+
+
+def test_read_values_takes_last_print():
+    text = "dout9 = 0\nnoise\ndout9 = 1.2e+00 at= 1e-6\n"
+    assert measure.read_values(text, ["dout9"]) == {"dout9": 1.2}
+
+
+def test_missing_value_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_values("ivdda = 1e-5\n", ["ivdda", "ivdd"])
+
+
+def test_garbled_value_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_values("ivdd = failed\n", ["ivdd"])
+
+
+def test_empty_log_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.read_values("", ["dout0"])
+
+
+# FIGURES
+
+def test_worst_error_either_order():
+    assert measure.worst_error_lsb([12, 152, 290], [12, 150, 290]) == 2
+    assert measure.worst_error_lsb([290, 152, 12], [290, 150, 12]) == 2
+    assert measure.worst_error_lsb([11, 150], [12, 150]) == 1
+    assert measure.worst_error_lsb([150, 11], [150, 12]) == 1
+
+
+def test_worst_error_needs_pairs():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_error_lsb([1, 2], [1])
+    with pytest.raises(measure.MeasureError):
+        measure.worst_error_lsb([], [])
+
+
+def test_power_known_answer():
+    # 3.3 V at 30 uA and 1.2 V at 50 uA delivered: 99 + 60 uW
+    assert measure.power_uw([(3.3, -30e-6), (1.2, -50e-6)]) == pytest.approx(159.0)
+
+
+def test_power_refuses_swapped_sign():
+    with pytest.raises(measure.MeasureError):
+        measure.power_uw([(3.3, 30e-6), (1.2, -50e-6)])
+
+
+def test_decisions_counted():
+    assert measure.correct_decisions([0, 1, 0, 1], [0, 1, 1, 1]) == 3
+    with pytest.raises(measure.MeasureError):
+        measure.correct_decisions([0, 1], [0])
+
+
+def test_decision_levels():
+    assert measure.decision_from_level(1.19, 1.2) == 1
+    assert measure.decision_from_level(0.01, 1.2) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.decision_from_level(0.6, 1.2)
+
+
+def test_analysis_seconds():
+    assert measure.analysis_seconds("Total analysis time (seconds) = 125.123\n") == pytest.approx(125.123)
+    with pytest.raises(measure.MeasureError):
+        measure.analysis_seconds("Total elapsed time (seconds) = 3\n")
