@@ -6,9 +6,9 @@ LEAVES := cap_array bp_driver input_tg top_switch preamp latch down_shifter up_s
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists clean
+.PHONY: all netlists clean test convert plot
 
-all: netlists
+all: netlists cosim
 
 # NETLISTS
 # xschem wants a private .xschem folder, and runs started together can drop
@@ -23,3 +23,30 @@ build/xschem/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+# CHECKS
+test: all
+	python3 -m pytest -q tests
+
+convert: all
+	signoff sim signoff/rolsar.toml converter --corner tt --out build/convert
+
+plot: all
+	signoff sim signoff/rolsar.toml converter --corner tt --out build/plot
+	cd benches && python3 plot_conversion.py ../build/plot ../doc/plots/conversion_tt.png 594
+
+# LOGIC
+# vlnggen names its library after a .v source only, and calls it .so for .sv
+# sources, so the library is renamed after the build.
+COSIM_RTL := rtl/sar_cosim.sv rtl/sar_ctrl.sv
+
+.PHONY: cosim
+
+cosim: build/cosim/sar_cosim.so
+
+build/cosim/sar_cosim.so: $(COSIM_RTL)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module sar_cosim $(COSIM_RTL:%=$(CURDIR)/%) \
+	  </dev/null >vlnggen.log 2>&1
+	mv build/cosim/.so $@

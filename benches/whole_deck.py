@@ -89,9 +89,18 @@ def deck(title, inputs, logic_inputs, stop_ns, measures, saves):
         " dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dec_p dec_n vdd vdda 0 rolsar_analog",
         "",
         ".option method=gear",
-        f".tran 1n {stop_ns:.3f}n",
         *measures,
         ".save " + " ".join(saves),
+        "",
+        # ngspice -b simulates twice when a .control section is present, and
+        # -r disables .meas, so the deck runs interactively and quits itself.
+        ".control",
+        "set num_threads=1",
+        f"tran 1n {stop_ns:.3f}n",
+        "write wave.raw",
+        "rusage time",
+        "quit",
+        ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -131,7 +140,8 @@ def run_all(decks, folder):
         link.unlink(missing_ok=True)
         link.symlink_to(COSIM)
         with open(path / "run.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", "-r", "wave.raw", "deck.sp"], cwd=path, stdout=log, stderr=subprocess.STDOUT)
+            done = subprocess.run(["ngspice", "deck.sp"], cwd=path, stdin=subprocess.DEVNULL, stdout=log,
+                                  stderr=subprocess.STDOUT)
         return name, done.returncode, (path / "run.log").read_text(errors="replace")
 
     workers = max(1, min(len(decks), int(os.environ.get("ROLSAR_JOBS", os.cpu_count() or 1))))
