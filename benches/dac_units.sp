@@ -97,8 +97,8 @@ let c_bit4_rep = abs(imag(i(vbit4_rep)))/omega
 let c_msb_m = abs(imag(i(vmsb_m)))/omega
 let c_msb_rep = abs(imag(i(vmsb_rep)))/omega
 let unit_cap_ff = c_unit*1e15
-let unit_m_error_pct = 100*(c_bit4_m - c_bit4_rep)/c_bit4_rep
-let msb_m_error_pct = 100*(c_msb_m - c_msb_rep)/c_msb_rep
+let unit_m_error_pct = 100*abs(c_bit4_m - c_bit4_rep)/c_bit4_rep
+let msb_m_error_pct = 100*abs(c_msb_m - c_msb_rep)/c_msb_rep
 let msb_cap_pf = c_msb_m*1e12
 echo "unit_cap_ff = $&unit_cap_ff"
 echo "msb_cap_pf = $&msb_cap_pf"
