@@ -144,7 +144,8 @@ def run_all(decks, folder):
                                   stderr=subprocess.STDOUT)
         return name, done.returncode, (path / "run.log").read_text(errors="replace")
 
-    workers = max(1, min(len(decks), int(os.environ.get("ROLSAR_JOBS", os.cpu_count() or 1))))
+    # signoff runs the corners of a bench side by side, so each takes half the cores.
+    workers = max(1, min(len(decks), int(os.environ.get("ROLSAR_JOBS", (os.cpu_count() or 2) // 2))))
     with ThreadPoolExecutor(workers) as pool:
         return list(pool.map(one, decks.items()))
 

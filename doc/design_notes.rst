@@ -21,6 +21,33 @@ Driver load in the settling bench
 Node names compared as strings in .control
    In the shifter and driver benches, ``if $name eq smp_in`` compared the values of saved nodes of those names at t = 0, not the strings, so the per-load delays of two shifters read the same. The benches now use uniform node names and no string comparison.
 
+Comparator
+----------
+
+Slow latch outputs
+   The first decide run at tt took 11.9 ns. The StrongARM outputs fell slowly through the current-limited tail, and the down_shifter pull-downs released only near their threshold. Two sg13_hv inverters a side now buffer the StrongARM outputs.
+
+Down-shifter gate load
+   The down_shifter still added about 4 ns, because its 0.3 um / 4 um PMOS loaded the internal node with about 18 fF. With 0.15 um / 1 um PMOS, 0.5 um pull-downs and smaller inverters the decide bench gives 3.4 to 3.8 ns over the three corners.
+
+Floating emitter with the tail off
+   In an operating point at every corner the emitter floated to 2.15 to 2.2 V with the tail off, set by switch leakage, so a forced code 0 would reverse-bias the low base by about 1.6 V before the tail came on. A 0.1 uA trickle sink (MKE, 0.5 um / 8 um) now holds the emitter down. It draws that current all the time.
+
+Integration method in the vce bench
+   At the return to tracking after a forced code 0, the vce bench stopped at tt with "timestep too small" in the npn13G2 units under trapezoidal integration. The bench uses gear integration with reltol = 1e-4. The circuit is unchanged.
+
+Latch offset
+   A latch-alone mismatch run at ff_hot gave 5.8 mV sigma with 2 um / 0.45 um cross-coupled devices, close to the 7 mV budget. The cross-coupled devices are now 4 um / 0.6 um and the input pair 16 um / 0.6 um, which gives 4.1 mV (12 samples). The larger devices slowed the decision, which a larger tail limiter (m = 8) recovered.
+
+Preamplifier time constant
+   An ac run at ss_cold gave a 24 ns time constant with 150 fF of load. The load is now 128 fF (cap_cmim 9.2 um square), which gives 21 ns and keeps A_0 C_L at 1.79 pF at ff_hot. At ss_cold the preamplifier still gets only about 1.9 time constants before the latch fires, against 2.3 in the plan.
+
+Keep-alive current
+   The keep-alive sink measured 0.12 uA at 0.5 um / 8 um. It is now 0.8 um / 8 um, which gives 0.18 to 0.21 uA over the corners.
+
+Gain read in the noise bench
+   The noise bench first read A_0 as 12.2 at tt, because the 1 Mohm hold resistors and the base input resistance attenuated the input. The gain is now taken from the top-plate differential.
+
 Logic and co-simulation
 -----------------------
 
@@ -35,6 +62,12 @@ Whole-converter benches
 
 Analysis run twice
    ``ngspice -b`` on a deck with a .tran card and a .control section simulated the whole converter twice, and ``-r`` switches .meas off. The decks now run the analysis from .control in interactive mode and quit themselves.
+
+Code 767 reads 768
+   The carry case at the centre of code 767 reads 768 at tt and ss_cold and 767 at ff_hot, while codes 255 and the eight main inputs read exactly. The error sits at the carry_cases limit of 1 LSB. Its cause (residual preamplifier memory after the saturated MSB decision, or a systematic offset of about half an LSB) has not been isolated yet.
+
+Drivers enabled before the input switches open
+   The bottom-plate drivers are enabled from smp_in_n in the vdd domain, about one level-shifter delay (2 ns) before the input_tg opens. For those 2 ns the drivers fight the input through the 1 kohm source. The top plate is already open, so the sample is not disturbed, but the input sees a short kick.
 
 Reference tolerance
    reltol = 1e-4 made a conversion 1.75 times slower than the default with the same code at tt (594 in both), so the whole-converter decks keep the default.

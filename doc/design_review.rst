@@ -80,8 +80,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - S2
      - high
      - Test mode at 125 C with a forced code far from the input (code 0, vinp = 1 V, vinn = 0) forward-biases a base-collector junction, so the decision can be wrong, and reverse-biases the other base-emitter junction by 1.5 V.
-     - A clamp, enabled in test mode only, that limits the top-plate difference to about 1 V and keeps its sign, and tests of codes 0 and 1023 at opposite full-scale inputs.
-     - Not built yet. Listed in signoff/pending.
+     - None yet. The decision did not go wrong where it was run: a test-mode deck at ff_hot (125 C) gave test_cmp 1 in both frames for code 0 with vinp = 1.0 V and vinn = 0 V, and 0 for code 1023 with the inputs swapped. The vce bench's forced code 0 at full scale gives 1.40 V reverse Vbe at ff_hot, inside 1.5 V because the array returns to tracking at f2.
+     - The ff_hot deck was run once outside CI. 125 C with the slow HBT is not run, and codes 0 and 1023 are not rows yet. Listed in signoff/pending.
    * - S3
      - medium
      - With vdd absent the sg13_lv PMOS of each bottom-plate driver sees 0 V on its gate, so vref reaches the bottom plates and the inputs, and its source-to-well junction feeds the dead vdd rail.

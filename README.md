@@ -36,7 +36,28 @@ Leaf cells are xschem schematics in xschem/. The levels above them (comparator_c
 
 Every figure below is from the schematic (no layout is drawn yet), with nominal devices unless a sample count is given. The run that made each figure is named beside it.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| Eight DC inputs, worst error (function_tt, dc_inputs) | 1 LSB | 0 | 0 | 0 | converter bench |
+| Carry cases, codes 255 and 767 (project row) | 1 LSB | 1 | 1 | 0 | converter bench |
+| Power from both supplies at 1 MS/s | 1000 uW | 142.6 | 115.9 | 187.1 | converter bench |
+| Comparator input-referred noise (estimate from .noise) | 200 uV, stretch 100 | 46.4 | 32.9 | 68.8 | noise bench |
+| Comparator offset sigma, 30 samples, untrimmed | 1.5 mV | 0.74 | 0.56 | 1.02 | offset bench |
+| Decision time at 1 mV | 8 ns | 3.41 | 3.40 | 3.83 | decide bench |
+| Largest npn13G2 Vce | 1.5 V | 0.995 | 1.032 | 0.835 | vce bench |
+| Largest reverse Vbe | | 1.357 | 1.274 | 1.398 | vce bench |
+| Test mode, correct decisions of 8 | 8 | 8 | 8 | 8 | testmode bench |
+| Level-shifter delay, vdda 2.97 / 3.63 V (project row) | 5 ns | 1.88 / 1.63 | 1.95 / 1.80 | 2.09 / 1.77 | shifter bench |
+| MSB driver time constant (project row) | 1.2 ns | 0.54 | 0.65 | 0.43 | driver bench |
+| Time from top_switch opening to input_tg opening (project row) | at least 20 ns | 42.1 | 42.2 | 42.0 | converter bench |
+| SNDR at -1 dBFS (model) | 58 dB, stretch 60 | not built | | | |
+| Model against transistors | 1 LSB | not built | | | |
+
+Each bench was run with `signoff sim signoff/rolsar.toml BENCH --corner tt,ss_cold,ff_hot` on the schematics as committed. The offset figures are the sigma of 30 seeded mismatch samples a corner. Power counts the transistor supplies of the analog blocks and the kit cells that buffer the logic, but not sar_ctrl itself, which is co-simulated. The logic bench, the reset test and the OpenROAD flow are not built yet, and every open item is listed in signoff/pending.
+
+The eight inputs sit at the centres of codes 12, 150, 290, 430, 594, 734, 874 and 1012, and every one converts to its own code at all three corners. The centre of code 767 reads 768 at tt and ss_cold, which is the 1 LSB in the carry row.
+
+One simulated microsecond of the whole converter costs about 130 CPU seconds at tt on one thread. The ten conversion decks of the converter run at tt took 150 to 189 s of analysis time each for 1.26 us, run four at a time. CI_TIME
 
 The converter bench runs one conversion a deck after two clocks of tracking from reset, not back-to-back conversions, to stay inside its CPU budget.
 
@@ -44,7 +65,7 @@ The converter bench runs one conversion a deck after two clocks of tracking from
 
 ![One conversion at tt](doc/plots/conversion_tt.png)
 
-PLOT_TEXT
+The plot comes from the converter bench's own run at tt (`make plot`), for the input at the centre of code 594. The top trace is the top-plate difference seen by the comparator, with a dot where the latch fires for each of the ten bits. The preamplifier output grows from balance for about 40 ns before each decision and is shorted back to zero as soon as the latch has decided, so every decision starts without memory of the last one.
 
 ## Set-up
 
