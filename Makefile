@@ -6,7 +6,7 @@ LEAVES := cap_array bp_driver input_tg top_switch preamp latch down_shifter up_s
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists clean test convert plot
+.PHONY: all netlists schematics clean test convert plot
 
 all: netlists cosim
 
@@ -20,6 +20,10 @@ build/xschem/%.spice: xschem/%.sch
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	  -o $(CURDIR)/build/xschem -N $*.spice $<
 	@test -s $@
+
+# The leaf schematics are written by the scripts in xschem/draw.
+schematics:
+	cd xschem/draw && python3 comparator_cells.py && python3 dac_cells.py
 
 clean:
 	rm -rf build

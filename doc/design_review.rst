@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - medium
      - pre_en high with floating top plates (late vdd, a stopped clock, an open reset value) drains the top plates until Vce exceeds 1.5 V.
      - Reset leaves the converter tracking with pre_en low. The up_shifter leakers hold that state without vdd.
-     - shifter bench (outputs with vdd absent). The reset test and the power-up run are not built yet and stand in signoff/pending.
+     - shifter bench (outputs with vdd absent) and the power_up bench. The reset test is not built yet and stands in signoff/pending.
    * - R11
      - medium
      - Forced code 0 at full scale holds the top plates at 0.53 and 2.47 V for a whole test frame, reverse-biasing a base-emitter junction by 1.6 to 1.8 V.
@@ -75,8 +75,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - S1
      - high
      - A clock that stops after f5 leaves pre_en high and the tail on while the top plates float. The emitter falls within about 1 ms and Vce reaches about 1.7 V.
-     - A clock-loss detector that forces the reset state within microseconds, and clock stops in both phases in the vce bench.
-     - Not built yet. Listed in signoff/pending.
+     - A clock-loss detector that forces the reset state within microseconds. Not built yet.
+     - clock_stop bench and its row clock_stop_vce, with the clock stopped in either phase for 3 ms. The case holds: stopped low, Vce reaches 1.53 V at tt and 1.68 V at ss_cold. The row stays in signoff/pending until the detector is built.
    * - S2
      - high
      - Test mode at 125 C with a forced code far from the input (code 0, vinp = 1 V, vinn = 0) forward-biases a base-collector junction, so the decision can be wrong, and reverse-biases the other base-emitter junction by 1.5 V.
@@ -85,5 +85,5 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - S3
      - medium
      - With vdd absent the sg13_lv PMOS of each bottom-plate driver sees 0 V on its gate, so vref reaches the bottom plates and the inputs, and its source-to-well junction feeds the dead vdd rail.
-     - vref enters the drivers through an sg13_hv switch that the leakers hold open while vdd is absent. Limits on vref and input current in the power-up run.
-     - Not built yet. Listed in signoff/pending.
+     - vref enters the drivers through an sg13_hv switch that the leakers hold open while vdd is absent. Not built yet. The vref PMOS well was moved to vref, which removes the path into the vdd rail.
+     - power_up bench (vdda 1 ms ahead of vdd) with the rows power_up_vref and power_up_input, 1 uA each. The case holds: 877 uA from vref and 438 uA into an input at tt. Both rows stay in signoff/pending until the switch is built.

@@ -1,5 +1,3 @@
-* rolsar comparator core: preamplifier, StrongARM latch and down-shifter
-
 .subckt comparator_core inp inn pre_en pre_en_b lat dec_p dec_n nbias vcasc vdd vdda vss
 xpreamp inp inn pre_en pre_en_b done amp_p amp_n nbias vcasc vdda vss preamp
 xlatch amp_p amp_n lat latch_p latch_n done nbias vdda vss latch

@@ -30,7 +30,7 @@ Full scale is 2.0 V peak-to-peak differential around a 0.5 V input common mode, 
 | bias | vdda | ibias mirror and a cascode gate referred to vcm |
 | sar_ctrl | vdd | SystemVerilog sequencer, 12 clocks a conversion, serial test mode |
 
-Leaf cells are xschem schematics in xschem/. The levels above them (comparator_core, cdac, rolsar_analog) are hand-written SPICE in netlist/, and the logic is rtl/sar_ctrl.sv.
+Leaf cells are xschem schematics in xschem/, each device with a note on its size. The sheets are written by the scripts in xschem/draw (`make schematics`), so a change goes into the script, and the build netlists them with xschem. The levels above them (comparator_core, cdac, rolsar_analog) are hand-written SPICE in netlist/, and the logic is rtl/sar_ctrl.sv.
 
 ## Results
 
@@ -40,7 +40,7 @@ Every figure below is from the schematic (no layout is drawn yet), with nominal 
 |---|---|---|---|---|---|
 | Eight DC inputs, worst error (function_tt, dc_inputs) | 1 LSB | 0 | 0 | 0 | converter bench |
 | Carry cases, codes 255 and 767 (project row) | 1 LSB | 1 | 1 | 0 | converter bench |
-| Power from both supplies at 1 MS/s | 1000 uW | 142.6 | 115.9 | 187.1 | converter bench |
+| Power from both supplies at 1 MS/s | 1000 uW | 147.3 | 115.9 | 187.1 | converter bench |
 | Comparator input-referred noise (estimate from .noise) | 200 uV, stretch 100 | 46.4 | 32.9 | 68.8 | noise bench |
 | Comparator offset sigma, 30 samples, untrimmed | 1.5 mV | 0.74 | 0.56 | 1.02 | offset bench |
 | Decision time at 1 mV | 8 ns | 3.41 | 3.40 | 3.83 | decide bench |
@@ -53,19 +53,25 @@ Every figure below is from the schematic (no layout is drawn yet), with nominal 
 | SNDR at -1 dBFS (model) | 58 dB, stretch 60 | not built | | | |
 | Model against transistors | 1 LSB | not built | | | |
 
-Each bench was run with `signoff sim signoff/rolsar.toml BENCH --corner tt,ss_cold,ff_hot` on the schematics as committed. The offset figures are the sigma of 30 seeded mismatch samples a corner. Power counts the transistor supplies of the analog blocks and the kit cells that buffer the logic, but not sar_ctrl itself, which is co-simulated. The logic bench, the reset test and the OpenROAD flow are not built yet, and every open item is listed in signoff/pending.
+The figures are those of the CI run of `signoff run signoff/rolsar.toml` on the schematics as committed (its table is build/signoff/rolsar/spec/table.md), except the reverse Vbe, the level-shifter delays and the driver time constants, which come from `signoff sim signoff/rolsar.toml BENCH --corner tt,ss_cold,ff_hot` runs of the vce, shifter and driver benches. The offset figures are the sigma of 30 seeded mismatch samples a corner. Power counts the transistor supplies of the analog blocks and the kit cells that buffer the logic, but not sar_ctrl itself, which is co-simulated. The logic bench, the reset test and the OpenROAD flow are not built yet, and every open item is listed in signoff/pending.
+
+Three cases from the plan's review are benches with rows that fail today, and they stand in signoff/pending until their fixes are built:
+
+| Row | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| Vce with the clock stopped for 3 ms (clock_stop_vce) | 1.5 V | 1.53 | 1.68 | 1.27 | clock_stop bench |
+| Current from vref while vdd is absent (power_up_vref) | 1 uA | 877 | 870 | 876 | power_up bench |
+| Current into an input while vdd is absent (power_up_input) | 1 uA | 438 | 435 | 437 | power_up bench |
 
 The eight inputs sit at the centres of codes 12, 150, 290, 430, 594, 734, 874 and 1012, and every one converts to its own code at all three corners. The centre of code 767 reads 768 at tt and ss_cold, which is the 1 LSB in the carry row.
 
-One simulated microsecond of the whole converter costs about 130 CPU seconds at tt on one thread. The ten conversion decks of the converter run at tt took 150 to 189 s of analysis time each for 1.26 us, run four at a time. CI_TIME
-
-The converter bench runs one conversion a deck after two clocks of tracking from reset, not back-to-back conversions, to stay inside its CPU budget.
+The converter bench prints cpu_s_per_us, the mean analysis time of its decks divided by the simulated time. One simulated microsecond of the whole converter costs about 130 CPU seconds at tt when the decks have the cores to themselves (150 to 189 s for 1.26 us a deck, four decks at a time), and 275 s in the CI run, where three corners of ten decks and the test-mode decks shared the eight cores. The whole CI run took 1333 s (22 minutes) on eight cores.
 
 ## One conversion
 
 ![One conversion at tt](doc/plots/conversion_tt.png)
 
-The plot comes from the converter bench's own run at tt (`make plot`), for the input at the centre of code 594. The top trace is the top-plate difference seen by the comparator, with a dot where the latch fires for each of the ten bits. The preamplifier output grows from balance for about 40 ns before each decision and is shorted back to zero as soon as the latch has decided, so every decision starts without memory of the last one.
+The plot comes from the converter bench's own run at tt (`make plot`), for the input at the centre of code 594. The top trace is the top-plate difference seen by the comparator, with a dot where the latch fires for each of the ten bits. The preamplifier output grows from balance for about 40 ns before each decision and is shorted back to zero as soon as the latch has decided, so that each decision starts from balance.
 
 ## Set-up
 
@@ -75,6 +81,7 @@ The project needs ngspice 45 with XSPICE and vlnggen, xschem, Verilator, Python 
 |---|---|
 | `make convert` | builds the netlists and the logic model, converts the eight inputs at the typical corner and prints their codes |
 | `make test` | builds everything from source and runs the tests |
+| `make schematics` | writes the leaf schematics again from xschem/draw |
 | `make plot` | one conversion at tt drawn into doc/plots/conversion_tt.png |
 | `signoff run signoff/rolsar.toml` | the whole sign-off, every corner (CI runs this) |
 
