@@ -63,8 +63,8 @@ Whole-converter benches
 Analysis run twice
    ``ngspice -b`` on a deck with a .tran card and a .control section simulated the whole converter twice, and ``-r`` switches .meas off. The decks now run the analysis from .control in interactive mode and quit themselves.
 
-Code 767 reads 768
-   The carry case at the centre of code 767 reads 768 at tt and ss_cold and 767 at ff_hot, while codes 255 and the eight main inputs read exactly. The error sits at the carry_cases limit of 1 LSB. Its cause (residual preamplifier memory after the saturated MSB decision, or a systematic offset of about half an LSB) has not been isolated yet.
+Code 767 read 768
+   The carry case at the centre of code 767 read 768 at tt and ss_cold (767 at ff_hot), while code 255 and the eight main inputs read exactly. Both carry cases meet the bit-8 trial 0.5 LSB below its threshold, but only 767 follows an MSB decided as 1, so the error was memory of the saturated MSB decision. The output equaliser cleared outp and outn, while the collectors kept the last decision. Two sg13_hv PMOS now short colp to coln while the preamplifier is off (MEQC1, MEQC2, gated like the output equaliser), and the 767 deck at tt reads 767.
 
 Drivers enabled before the input switches open
    The bottom-plate drivers are enabled from smp_in_n in the vdd domain, about one level-shifter delay (2 ns) before the input_tg opens. For those 2 ns the drivers fight the input through the 1 kohm source. The top plate is already open, so the sample is not disturbed, but the input sees a short kick.

@@ -45,7 +45,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R7
      - medium
      - The preamplifier outputs decay only through R_L C_L between decisions, so about 0.66 LSB remains at ss_cold and code 767 reads 768.
-     - An equalising switch while the preamplifier is off, and the tail turns off at done.
+     - An equalising switch on the outputs and one on the collectors while the preamplifier is off, and the tail turns off at done. The collector switch was added when code 767 read 768 with the output switch alone.
      - carry_cases row (codes 255 and 767) in the converter bench.
    * - R8
      - medium

@@ -51,6 +51,8 @@ def preamp():
     s.mos("nh", 1600, 520, "MINVN", "done_b", "done", "vss", "vss", "0.5u", "0.45u", note="0.5u/0.45u")
     s.mos("ph", 2100, 420, "MEQ1", "outp", "pre_en", "outn", "vdda", "1u", "0.45u", note="1u/0.45u equaliser, on while\npre_en is low or done high")
     s.mos("ph", 2100, 520, "MEQ2", "outp", "done_b", "outn", "vdda", "1u", "0.45u", note="as MEQ1")
+    s.mos("ph", 2600, 420, "MEQC1", "colp", "pre_en", "coln", "vdda", "1u", "0.45u", note="1u/0.45u collector equaliser: the\ncollectors keep the last decision\notherwise (code 767 read 768)")
+    s.mos("ph", 2600, 520, "MEQC2", "colp", "done_b", "coln", "vdda", "1u", "0.45u", note="as MEQC1")
 
     wiring(s, [("cw_emit", "emit", "20f"), ("cw_colp", "colp", "15f"), ("cw_coln", "coln", "15f"),
                ("cw_outp", "outp", "10f"), ("cw_outn", "outn", "10f"), ("cw_tail", "tail", "5f")], 0, 900)
