@@ -39,13 +39,13 @@ Every figure below is from the schematic (no layout is drawn yet), with nominal 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
 | Eight DC inputs, worst error (function_tt, dc_inputs) | 1 LSB | 0 | 0 | 0 | converter bench |
-| Carry cases, codes 255 and 767 (project row) | 1 LSB | 1 | 1 | 0 | converter bench |
-| Power from both supplies at 1 MS/s | 1000 uW | 147.3 | 115.9 | 187.1 | converter bench |
+| Carry cases, codes 255 and 767 (project row) | 1 LSB | 0 | 0 | 0 | converter bench |
+| Power from both supplies at 1 MS/s | 1000 uW | 147.3 | 115.9 | 187.3 | converter bench |
 | Comparator input-referred noise (estimate from .noise) | 200 uV, stretch 100 | 46.4 | 32.9 | 68.8 | noise bench |
-| Comparator offset sigma, 30 samples, untrimmed | 1.5 mV | 0.74 | 0.56 | 1.02 | offset bench |
+| Comparator offset sigma, 30 samples, untrimmed | 1.5 mV | 0.81 | 0.61 | 1.14 | offset bench |
 | Decision time at 1 mV | 8 ns | 3.41 | 3.40 | 3.83 | decide bench |
-| Largest npn13G2 Vce | 1.5 V | 0.995 | 1.032 | 0.835 | vce bench |
-| Largest reverse Vbe | | 1.357 | 1.274 | 1.398 | vce bench |
+| Largest npn13G2 Vce | 1.5 V | 1.001 | 1.038 | 0.842 | vce bench |
+| Largest reverse Vbe | | 1.364 | 1.278 | 1.401 | vce bench |
 | Test mode, correct decisions of 8 | 8 | 8 | 8 | 8 | testmode bench |
 | Level-shifter delay, vdda 2.97 / 3.63 V (project row) | 5 ns | 1.88 / 1.63 | 1.95 / 1.80 | 2.09 / 1.77 | shifter bench |
 | MSB driver time constant (project row) | 1.2 ns | 0.54 | 0.65 | 0.43 | driver bench |
@@ -53,7 +53,7 @@ Every figure below is from the schematic (no layout is drawn yet), with nominal 
 | SNDR at -1 dBFS (model) | 58 dB, stretch 60 | not built | | | |
 | Model against transistors | 1 LSB | not built | | | |
 
-The figures are those of the CI run of `signoff run signoff/rolsar.toml` on the schematics as committed (its table is build/signoff/rolsar/spec/table.md), except the reverse Vbe, the level-shifter delays and the driver time constants, which come from `signoff sim signoff/rolsar.toml BENCH --corner tt,ss_cold,ff_hot` runs of the vce, shifter and driver benches. The offset figures are the sigma of 30 seeded mismatch samples a corner. Power counts the transistor supplies of the analog blocks and the kit cells that buffer the logic, but not sar_ctrl itself, which is co-simulated. The logic bench, the reset test and the OpenROAD flow are not built yet, and every open item is listed in signoff/pending.
+The figures are those of the CI run of `signoff run signoff/rolsar.toml` on the schematics as committed (its table is build/signoff/rolsar/spec/table.md), except the reverse Vbe, which the vce bench prints without a row and which comes from `signoff sim signoff/rolsar.toml vce --corner tt,ss_cold,ff_hot` on the same schematics. The offset figures are the sigma of 30 seeded mismatch samples a corner. Power counts the transistor supplies of the analog blocks and the kit cells that buffer the logic, but not sar_ctrl itself, which is co-simulated. The logic bench, the reset test and the OpenROAD flow are not built yet, and every open item is listed in signoff/pending.
 
 Three cases from the plan's review are benches with rows that fail today, and they stand in signoff/pending until their fixes are built:
 
@@ -63,9 +63,9 @@ Three cases from the plan's review are benches with rows that fail today, and th
 | Current from vref while vdd is absent (power_up_vref) | 1 uA | 877 | 870 | 876 | power_up bench |
 | Current into an input while vdd is absent (power_up_input) | 1 uA | 438 | 435 | 437 | power_up bench |
 
-The eight inputs sit at the centres of codes 12, 150, 290, 430, 594, 734, 874 and 1012, and every one converts to its own code at all three corners. The centre of code 767 reads 768 at tt and ss_cold, which is the 1 LSB in the carry row.
+The eight inputs sit at the centres of codes 12, 150, 290, 430, 594, 734, 874 and 1012, and every one converts to its own code at all three corners, as do the carry cases at the centres of codes 255 and 767.
 
-The converter bench prints cpu_s_per_us, the mean analysis time of its decks divided by the simulated time. One simulated microsecond of the whole converter costs about 130 CPU seconds at tt when the decks have the cores to themselves (150 to 189 s for 1.26 us a deck, four decks at a time), and 275 s in the CI run, where three corners of ten decks and the test-mode decks shared the eight cores. The whole CI run took 1333 s (22 minutes) on eight cores.
+The converter bench prints cpu_s_per_us, the mean analysis time of its decks divided by the simulated time. One simulated microsecond of the whole converter costs about 130 CPU seconds at tt when the decks have the cores to themselves (150 to 189 s for 1.26 us a deck, four decks at a time), and 273 s in the CI run, where three corners of ten decks and the test-mode decks shared the eight cores. The whole CI run took 1311 s (22 minutes) on eight cores.
 
 ## One conversion
 
@@ -75,7 +75,7 @@ The plot comes from the converter bench's own run at tt (`make plot`), for the i
 
 ## Set-up
 
-The project needs ngspice 45 with XSPICE and vlnggen, xschem, Verilator, Python 3 with NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending list (signoff/pending).
+The project needs ngspice 45 with XSPICE and vlnggen, xschem, Verilator, Python 3 with NumPy (and matplotlib for `make plot`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending list (signoff/pending).
 
 | Command | What it does |
 |---|---|
