@@ -4,7 +4,7 @@
 
 .param vdda=3.3 vdd=1.2
 .param phase=0
-.param t_release=10n t_enable=16n t_fire=56n
+.param t_release=10n t_step=14n t_enable=16n t_fire=56n
 
 * With the clock stopped low the latch stays in reset, done stays low and the
 * tail keeps drawing base current from the floating top plates. Stopped high,
@@ -21,10 +21,13 @@ ribias ibias 0 10meg
 xbias ibias vcm nbias vcasc vdda 0 bias
 
 * TOP PLATES
-* Balanced residue, frozen when top_switch opens.
-vbottom bottom_source 0 0.5
-rbottom_p bottom_source bottom_p 50
-rbottom_n bottom_source bottom_n 50
+* A 2 mV residue (about one LSB) after top_switch opens. With an exactly
+* balanced input the simulated latch stays metastable, which no real latch
+* does, and the stopped-high case would keep the tail on.
+vbottom_p bottom_p_source 0 0.5
+vbottom_n bottom_n_source 0 pwl(0 0.5 {t_step} 0.5 {t_step+1n} 0.502)
+rbottom_p bottom_p_source bottom_p 50
+rbottom_n bottom_n_source bottom_n 50
 xarray_p top_p bottom_p cap_cmim w=2u l=2u m=1025
 xarray_n top_n bottom_n cap_cmim w=2u l=2u m=1025
 xreset_p top_p smp_top vcm 0 sg13_hv_nmos w=10u l=0.45u ng=2

@@ -66,6 +66,9 @@ Analysis run twice
 Code 767 read 768
    The carry case at the centre of code 767 read 768 at tt and ss_cold (767 at ff_hot), while code 255 and the eight main inputs read exactly. Both carry cases meet the bit-8 trial 0.5 LSB below its threshold, but only 767 follows an MSB decided as 1, so the error was memory of the saturated MSB decision. The output equaliser cleared outp and outn, while the collectors kept the last decision. Two sg13_hv PMOS now short colp to coln while the preamplifier is off (MEQC1, MEQC2, gated like the output equaliser), and the 767 deck at tt reads 767. The carry cases now read exactly at every corner in CI. The new switches raised the 30-sample offset sigma at ff_hot from 1.02 to 1.14 mV (CI runs before and after the change), which sits at the 1.15 mV design target and under the 1.5 mV limit.
 
+Metastable latch in the clock_stop bench
+   The clock_stop bench first held an exactly balanced residue. With a coarse time step the simulated latch then never decided, so the stopped-high case kept the tail on and read the same 1.53 V as the stopped-low case at tt. A real latch always decides, so the bench now steps one bottom plate by 2 mV after the top plates open. Stopped high, the tail then turns off and Vce stays at 1.03 V at tt. The stopped-low figures did not move.
+
 Drivers enabled before the input switches open
    The bottom-plate drivers are enabled from smp_in_n in the vdd domain, about one level-shifter delay (2 ns) before the input_tg opens. For those 2 ns the drivers fight the input through the 1 kohm source. The top plate is already open, so the sample is not disturbed, but the input sees a short kick.
 

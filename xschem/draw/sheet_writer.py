@@ -62,10 +62,12 @@ class Sch:
         if note:
             self.text(x + 25, y - 25, note)
 
-    def wire_cap(self, x, y, name, a, b, value):
+    def wire_cap(self, x, y, name, a, b, value, note=None):
         self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name={name} m=1 value={value}}}")
         self._lab(x, y - 30, a, left=False)
         self._lab(x, y + 30, b, left=False)
+        if note:
+            self.text(x + 25, y - 25, note)
 
     def write(self, path, script):
         head = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
