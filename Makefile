@@ -2,11 +2,11 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-LEAVES := cap_array bp_driver input_tg top_switch preamp latch down_shifter up_shifter bias
+LEAVES := cap_array bp_driver drive_enable input_tg top_switch preamp latch down_shifter up_shifter bias
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics clean test convert plot
+.PHONY: all netlists schematics clean test convert plot thresholds
 
 all: netlists cosim
 
@@ -39,9 +39,14 @@ convert: all
 	-signoff sim signoff/rolsar.toml converter --corner tt --out build/convert > build/convert.log 2>&1
 	grep -E '^converter tt: code_' build/convert.log | tr ',' '\n'
 
+# Outside CI: quarter-LSB inputs at the thresholds of codes 256 and 768.
+thresholds: all
+	-signoff sim benches/thresholds.toml thresholds --corner tt,ss_cold,ff_hot --out build/thresholds > build/thresholds.log 2>&1
+	grep -E '^thresholds ' build/thresholds.log | tr ',' '\n'
+
 plot: all
 	-signoff sim signoff/rolsar.toml converter --corner tt --out build/plot > build/plot.log 2>&1
-	cd benches && python3 plot_conversion.py ../build/plot ../doc/plots/conversion_tt.png 594
+	cd benches && python3 plot_conversion.py ../build/plot ../doc/plots/conversion_tt.png below_512
 
 # LOGIC
 # vlnggen names its library after a .v source only, and calls it .so for .sv

@@ -4,7 +4,7 @@
 
 .param vdda=3.3 vdd=1.2
 .param phase=0
-.param t_release=10n t_step=14n t_enable=16n t_fire=56n
+.param t_release=10n t_step=14n t_enable=16n t_fire=57.7n
 
 * With the clock stopped low the latch stays in reset, done stays low and the
 * tail keeps drawing base current from the floating top plates. Stopped high,

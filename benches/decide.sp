@@ -4,7 +4,7 @@
 
 .param vdda=3.3 vdd=1.2
 .param vin_diff=1m attenuation=0.97
-.param t_release=10n t_step=14n t_enable=16n t_fire=56n
+.param t_release=10n t_step=14n t_enable=16n t_fire=57.7n
 
 * SUPPLIES AND BIAS
 vvdda vdda 0 {vdda}

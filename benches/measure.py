@@ -91,6 +91,20 @@ def power_uw(supplies):
     return total * 1e6
 
 
+def misses(codes, expected):
+    """How many codes differ from the codes expected of them; both lists in the same order."""
+    if not codes or len(codes) != len(expected):
+        raise MeasureError("codes and expected codes differ in number, or are empty")
+    return sum(int(code != want) for code, want in zip(codes, expected))
+
+
+def break_before_make(switch_off, driver_on):
+    """Time from the last switch gate turning off to the first driver gate turning on; negative is an overlap."""
+    if not switch_off or not driver_on:
+        raise MeasureError("break before make needs switch and driver edges")
+    return min(driver_on) - max(switch_off)
+
+
 def correct_decisions(observed, expected):
     if len(observed) != len(expected):
         raise MeasureError("observed and expected decisions differ in number")

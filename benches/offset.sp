@@ -4,7 +4,7 @@
 
 .param vdda=3.3 vdd=1.2
 .param vin_diff=0
-.param t_release=10n t_step=14n t_enable=16n t_fire=56n
+.param t_release=10n t_step=14n t_enable=16n t_fire=57.7n
 
 * SUPPLIES AND BIAS
 vvdda vdda 0 {vdda}
@@ -55,7 +55,7 @@ repeat 9
   set middle = $&middle
   alterparam vin_diff = $middle
   reset
-  tran 0.1n 60n
+  tran 0.1n 62n
   let last = length(time) - 1
   let regen = v(xcore.xlatch.regn) - v(xcore.xlatch.regp)
   if regen[last] gt 0
@@ -65,14 +65,26 @@ repeat 9
   end
 end
 
+* BRACKET EDGE
+* A sample whose threshold lies beyond the bracket would end at its edge and
+* read as +-8.2 mV, so such a run prints no figure and fails.
+if $low le -8.192e-3
+  echo "offset search ended at the lower bracket edge"
+  quit 1
+end
+if $high ge 8.192e-3
+  echo "offset search ended at the upper bracket edge"
+  quit 1
+end
+
 * OFFSET
 * The top-plate differential at the firing edge, at the threshold found.
 let middle = ($low + $high) / 2
 alterparam vin_diff = $&middle
 reset
-tran 0.1n 60n
+tran 0.1n 62n
 let top_diff = v(top_p) - v(top_n)
-meas tran threshold find top_diff at=56n
+meas tran threshold find top_diff at=57.7n
 let offset_mv = 1e3 * threshold
 print offset_mv
 .endc

@@ -19,7 +19,7 @@ def read_raw(path):
     return {name: values[:, index] for index, name in enumerate(names)}
 
 
-def plot(raw_path, image_path, code):
+def plot(raw_path, image_path, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -30,34 +30,61 @@ def plot(raw_path, image_path, code):
     fires = [wd.frame_edge_ns(0, edge) for edge in range(2, 12)]
     at_fire = [np.interp(fire, time, waves["v(xana.top_n)"] - waves["v(xana.top_p)"]) * 1e3 for fire in fires]
     amp = (waves["v(xana.xcomp.amp_p)"] - waves["v(xana.xcomp.amp_n)"]) * 1e3
+    run = waves["v(xana.xcomp.xpreamp.run)"] > 0.5 * waves["v(xana.xcomp.xpreamp.run)"].max()
     dac = sum(np.round(waves[f"v(dac{bit})"] / vdd) * 2 ** bit for bit in range(10))
 
-    figure, axes = plt.subplots(4, 1, figsize=(7, 7), sharex=True)
-    axes[0].plot(time, (waves["v(xana.top_n)"] - waves["v(xana.top_p)"]) * 1e3, lw=0.8)
+    figure = plt.figure(figsize=(7, 8.5), layout="constrained")
+    grid = figure.add_gridspec(5, 1, height_ratios=[1, 1, 0.8, 0.8, 1.3])
+    axes = [figure.add_subplot(grid[0])]
+    axes += [figure.add_subplot(grid[row], sharex=axes[0]) for row in (1, 2, 3)]
+    residue = (waves["v(xana.top_n)"] - waves["v(xana.top_p)"]) * 1e3
+
+    axes[0].plot(time, residue, lw=0.8)
     axes[0].plot(fires, at_fire, "o", ms=3)
     axes[0].set_ylabel("residue (mV)")
     axes[0].set_ylim(-600, 600)
     axes[1].plot(time, amp, lw=0.8)
+    axes[1].fill_between(time, 0, 1, where=run, transform=axes[1].get_xaxis_transform(), color="C2", alpha=0.15,
+                         lw=0, label="pair integrating")
     axes[1].set_ylabel("preamp out (mV)")
+    axes[1].set_ylim(-120, 120)
+    axes[1].legend(loc="upper right", fontsize=7)
     axes[2].plot(time, waves["v(dec_p)"], lw=0.8, label="dec_p")
     axes[2].plot(time, waves["v(dec_n)"], lw=0.8, label="dec_n")
     axes[2].set_ylabel("decision (V)")
     axes[2].legend(loc="right", fontsize=7)
     axes[3].step(time, dac, where="post", lw=0.8)
     axes[3].set_ylabel("DAC code")
-    axes[3].set_xlabel("time (ns)")
     for axis in axes:
         for fire in fires:
             axis.axvline(fire, color="0.85", lw=0.5, zorder=0)
-    axes[0].set_title(f"One conversion at tt, input at the centre of code {code} (schematic)", fontsize=9)
+        axis.tick_params(labelbottom=axis is axes[3])
+    axes[0].set_title(f"One conversion at tt, {title} (schematic)", fontsize=9)
     axes[0].set_xlim(wd.frame_start_ns(0), wd.frame_start_ns(1))
-    figure.tight_layout()
+    axes[3].set_xlabel("time (ns)")
+
+    # MSB decision, zoomed
+    start, end = wd.frame_edge_ns(0, 1) + wd.PERIOD_NS / 2 - 3, wd.frame_edge_ns(0, 2) + 6
+    window = (time > start) & (time < end)
+    zoom = figure.add_subplot(grid[4])
+    zoom.plot(time[window], residue[window], lw=0.9, label="residue")
+    zoom.plot(time[window], amp[window] / 10, lw=0.9, label="preamp out / 10")
+    zoom.fill_between(time[window], 0, 1, where=run[window], transform=zoom.get_xaxis_transform(), color="C2",
+                      alpha=0.15, lw=0)
+    zoom.axvline(fires[0], color="0.6", lw=0.6)
+    zoom.set_ylim(-3, 3)
+    zoom.set_xlim(start, end)
+    zoom.set_ylabel("mV")
+    zoom.set_xlabel("time (ns), MSB decision")
+    zoom.legend(loc="lower left", fontsize=7)
     figure.savefig(image_path, dpi=90)
 
 
+TITLES = {"below_512": "input 0.25 LSB below the threshold of code 512"}
+
 if __name__ == "__main__":
-    folder, image, code = Path(sys.argv[1]), sys.argv[2], int(sys.argv[3])
-    found = sorted(folder.glob(f"**/code_{code}/wave.raw"))
+    folder, image, case = Path(sys.argv[1]), sys.argv[2], sys.argv[3]
+    found = sorted(folder.glob(f"**/{case}/wave.raw"))
     if not found:
-        sys.exit(f"no wave.raw for code {code} under {folder}")
-    plot(found[0], image, code)
+        sys.exit(f"no wave.raw for {case} under {folder}")
+    plot(found[0], image, TITLES.get(case, case.replace("_", " ")))

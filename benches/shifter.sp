@@ -1,4 +1,4 @@
-shifter: up_shifter delay on its four loads, and the outputs with vdd absent
+shifter: up_shifter delay on its four loads, break before make at the drivers, and the outputs with vdd absent
 
 .include $ROOT/netlist/cdac.spice
 
@@ -35,8 +35,10 @@ vvin_p vin_p_source 0 0.5
 rvin_p vin_p_source vin_p 1k
 vvin_n vin_n_source 0 0.5
 rvin_n vin_n_source vin_n 1k
-xcdac_p top_p vin_p vcm vss vss vss vss vss vss vss vss vss vss vss smp_top_out_b smp_in_out_b smp_in_out vref vdd vdda vss cdac
-xcdac_n top_n vin_n vcm vss vss vss vss vss vss vss vss vss vss vss smp_top_out_b smp_in_out_b smp_in_out vref vdd vdda vss cdac
+* The logic's enable is smp_in_x, as smp_in_n in the converter. The P side
+* applies code 1000000000, so its MSB driver pulls up and the others down.
+xcdac_p top_p vin_p vcm vdd vss vss vss vss vss vss vss vss vss smp_in_x smp_top_out_b smp_in_out_b smp_in_out vref vdd vdda vss cdac
+xcdac_n top_n vin_n vcm vss vss vss vss vss vss vss vss vss vss smp_in_x smp_top_out_b smp_in_out_b smp_in_out vref vdd vdda vss cdac
 cw_smp_in_route smp_in_out_b vss 25f
 cw_smp_in_b_route smp_in_out vss 25f
 cw_smp_top_route smp_top_out_b vss 25f
@@ -67,7 +69,7 @@ coff_wrong_b off_wrong_out_b vss 30f
 
 .control
 set num_threads=1
-save v(vdd) v(vdda) smp_in_x smp_in_out smp_in_out_b smp_top_x smp_top_out smp_top_out_b pre_en_x pre_en_out pre_en_out_b lat_x lat_out lat_out_b off_ramp_out off_ramp_out_b off_wrong_out off_wrong_out_b
+save v(vdd) v(vdda) xcdac_p.xdrv9.gate_p xcdac_p.xdrv8.gate_n smp_in_x smp_in_out smp_in_out_b smp_top_x smp_top_out smp_top_out_b pre_en_x pre_en_out pre_en_out_b lat_x lat_out lat_out_b off_ramp_out off_ramp_out_b off_wrong_out off_wrong_out_b
 tran 20p 130n
 
 meas tran supply_low find v(vdd) at=1n
@@ -100,6 +102,45 @@ foreach name smp_in smp_top pre_en lat
   end
 end
 echo "shifter_delay_ns = $&worst"
+
+* BREAK BEFORE MAKE
+* input_tg is open once its NMOS gate is below 10% of vdda and its PMOS gate
+* above half of vdda, at least 0.49 V above the highest input. A driver is on
+* once its PMOS gate is 10% of vdd below the rail or its NMOS gate 10% above
+* ground. Release is the same with the edges swapped.
+let tg_n_low = 0.1*supply_high
+let tg_p_high = 0.5*supply_high
+let gate_p_on = 0.9*supply_low
+let gate_n_on = 0.1*supply_low
+meas tran t_tg_n when v(smp_in_out_b)=$&tg_n_low fall=1
+meas tran t_tg_p when v(smp_in_out)=$&tg_p_high rise=1
+meas tran t_drv_p when v(xcdac_p.xdrv9.gate_p)=$&gate_p_on fall=1 td=10n
+meas tran t_drv_n when v(xcdac_p.xdrv8.gate_n)=$&gate_n_on rise=1 td=10n
+let tg_off = t_tg_n
+if t_tg_p > tg_off
+  let tg_off = t_tg_p
+end
+let drv_on = t_drv_p
+if t_drv_n < drv_on
+  let drv_on = t_drv_n
+end
+let drive_gap_ns = (drv_on - tg_off)*1e9
+echo "drive_gap_ns = $&drive_gap_ns"
+
+meas tran t_close_n when v(smp_in_out_b)=$&tg_n_low rise=1 td=60n
+meas tran t_close_p when v(smp_in_out)=$&tg_p_high fall=1 td=60n
+meas tran t_drv_p_off when v(xcdac_p.xdrv9.gate_p)=$&gate_p_on rise=1 td=60n
+meas tran t_drv_n_off when v(xcdac_p.xdrv8.gate_n)=$&gate_n_on fall=1 td=60n
+let tg_close = t_close_n
+if t_close_p < tg_close
+  let tg_close = t_close_p
+end
+let drv_off = t_drv_p_off
+if t_drv_n_off > drv_off
+  let drv_off = t_drv_n_off
+end
+let release_gap_ns = (tg_close - drv_off)*1e9
+echo "release_gap_ns = $&release_gap_ns"
 
 meas tran ramp_out find v(off_ramp_out) at=129n
 meas tran ramp_out_b find v(off_ramp_out_b) at=129n

@@ -47,14 +47,11 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     results = wd.run_all({f"code_{code}": test_deck(code) for code in CODES}, folder)
 
-    observed, failed = [], []
-    for name, returncode, log in results:
+    values, failed = wd.read_runs(results, ["cmp_below", "cmp_above"])
+    observed = []
+    for name, found in values.items():
         try:
-            if returncode:
-                raise measure.MeasureError(f"ngspice exited with {returncode}")
-            wd.check_log(log)
-            values = measure.read_values(log, ["cmp_below", "cmp_above"])
-            pair = [measure.decision_from_level(values[key], vdd) for key in ("cmp_below", "cmp_above")]
+            pair = [measure.decision_from_level(found[key], vdd) for key in ("cmp_below", "cmp_above")]
         except measure.MeasureError as error:
             failed.append(f"{name}: {error}")
             continue

@@ -10,7 +10,7 @@
 .param bottom_n_track={case==1 ? 1 : case==2 ? 0 : case==3 ? 0.5 : 0}
 .param bottom_n_convert={case==4 ? 1 : 0.5}
 .param t_track={case==4 ? 97.65n : 181n}
-.param t_release=10n t_step=14n t_enable=16n t_fire=56n period=83.3n
+.param t_release=10n t_step=14n t_enable=16n t_fire=57.7n period=83.3n
 
 * The trapezoidal rule stalls on the saturated npn13G2 units when the top
 * plates return to vcm, so gear integration is used here.

@@ -106,6 +106,35 @@ def deck(title, inputs, logic_inputs, stop_ns, measures, saves):
     return "\n".join(lines) + "\n"
 
 
+# BREAK BEFORE MAKE
+# input_tg counts as open once its NMOS gate is below 10% of vdda and its PMOS
+# gate above half of vdda, at least 0.49 V above the highest input. A driver
+# counts as on once its PMOS gate is 10% of vdd below the rail or its NMOS gate
+# 10% above ground. Both take the first edges after r1 of the frame.
+SWITCH_OFF = {"t_tg_n": ("xana.smp_in", "0.1*vdda", "fall"), "t_tg_p": ("xana.smp_in_b", "0.5*vdda", "rise")}
+DRIVER_ON = {
+    "t_drv_p9": ("xana.xdac_p.xdrv9.gate_p", "0.9*vdd", "fall"),
+    "t_drv_p8": ("xana.xdac_p.xdrv8.gate_n", "0.1*vdd", "rise"),
+    "t_drv_n9": ("xana.xdac_n.xdrv9.gate_n", "0.1*vdd", "rise"),
+    "t_drv_n8": ("xana.xdac_n.xdrv8.gate_p", "0.9*vdd", "fall"),
+}
+GAP_NAMES = [*SWITCH_OFF, *DRIVER_ON]
+
+
+def gap_measures(frame=0):
+    start = frame_edge_ns(frame, 1)
+    return [f".meas tran {name} when v({node})='{level}' {edge}=1 td={start:.3f}n"
+            for name, (node, level, edge) in {**SWITCH_OFF, **DRIVER_ON}.items()]
+
+
+def gap_saves():
+    return [f"v({node})" for node, _, _ in {**SWITCH_OFF, **DRIVER_ON}.values()]
+
+
+def drive_gap_ns(values):
+    return 1e9 * measure.break_before_make([values[name] for name in SWITCH_OFF], [values[name] for name in DRIVER_ON])
+
+
 OUTPUTS = ["test_cmp", "valid", *(f"dout{bit}" for bit in range(9, -1, -1)), *(f"dac{bit}" for bit in range(9, -1, -1)),
            "lat", "pre_en", "smp_in", "smp_top"]
 INPUTS = ["test_sdi", "test_shift", "test_en", "dec_n", "dec_p", "rst_n", "clk"]
@@ -159,3 +188,17 @@ def check_log(text):
         lowered = line.lower()
         if any(word in lowered for word in FATAL) and "measure" not in lowered:
             raise measure.MeasureError(f"ngspice: {line.strip()[:160]}")
+
+
+def read_runs(results, names):
+    """Values of each run that ran cleanly and printed every name, and one line for each run that did not."""
+    values, failed = {}, []
+    for name, returncode, log in results:
+        try:
+            if returncode:
+                raise measure.MeasureError(f"ngspice exited with {returncode}")
+            check_log(log)
+            values[name] = measure.read_values(log, names)
+        except measure.MeasureError as error:
+            failed.append(f"{name}: {error}")
+    return values, failed

@@ -69,8 +69,37 @@ Code 767 read 768
 Metastable latch in the clock_stop bench
    The clock_stop bench first held an exactly balanced residue. With a coarse time step the simulated latch then never decided, so the stopped-high case kept the tail on and read the same 1.53 V as the stopped-low case at tt. A real latch always decides, so the bench now steps one bottom plate by 2 mV after the top plates open. Stopped high, the tail then turns off and Vce stays at 1.03 V at tt. The stopped-low figures did not move.
 
-Drivers enabled before the input switches open
-   The bottom-plate drivers are enabled from smp_in_n in the vdd domain, about one level-shifter delay (2 ns) before the input_tg opens. For those 2 ns the drivers fight the input through the 1 kohm source. The top plate is already open, so the sample is not disturbed, but the input sees a short kick.
-
 Reference tolerance
    reltol = 1e-4 made a conversion 1.75 times slower than the default with the same code at tt (594 in both), so the whole-converter decks keep the default.
+
+Conversion timing
+-----------------
+
+These notes come from the second round of work, on the sequence within a bit. The figures before a fix are from `signoff sim` runs of the converter bench on the earlier netlists, and those after it from the runs named in the README.
+
+Drivers enabled before the input switches open
+   The bp_drivers were enabled from smp_in_n in the vdd domain, about one up_shifter delay before input_tg opened. In the conversion of the centre of code 12 at tt the first driver gate moved 1.5 ns before the input_tg gates had turned off, and 536 fC was drawn from an input while the top plates were open. Each cdac now has a drive_enable cell, which enables its drivers only when smp_in_n is high and both input_tg gates have passed their off levels. Release still follows smp_in_n, so the drivers let go before the switches close.
+
+Break before make sensed too early
+   The first drive_enable sensed the input_tg PMOS gate with an sg13_hv NMOS in its NAND stack. That device conducts once the gate passes about 0.7 V, early in the gate's rise, so at ff_hot with vdda at 2.97 V the drivers turned on 0.07 ns before the PMOS gate reached 90% of vdda. An sg13_hv inverter on vdda, ratioed to switch near 60% of vdda, now senses that gate. The PMOS gate is counted off at half of vdda, at least 0.49 V above the highest input, and the gap is 1.0 to 1.5 ns at the split supplies.
+
+Charge drawn from the input
+   With break before make, about 140 to 300 fC still leaves an input per conversion, depending on the input level. By estimate this is mostly the channel charge of the eleven input_tg NMOS as they open (about 25 fC each at mid-scale, about half of it towards the input), which no driver timing removes.
+
+Preamplifier integrating the DAC transient
+   The tail was steered into the pair at each falling edge, while the DAC was still slewing. An input 0.25 LSB below the threshold of code 512 read 512 at tt. A settle timer in the preamp now holds the tail off and both equalisers on until its node run rises, a ramp time after pre_en has risen and done has fallen. The pair starts about 10 to 11 ns after each falling edge, after the MSB residue has settled within 0.1 LSB (7.6 ns at tt), and integrates for about 32 ns.
+
+Crossing current in the settle timer
+   The first timer drove run from a 1 um / 0.45 um PMOS, which conducted with the NMOS for several nanoseconds while the ramp fell slowly through the inverter's threshold. The converter drew 4.8 uA more from vdda than before the timer (163 uW against 147 uW at tt). A 0.5 um / 2 um PMOS now limits that current, and the ramp capacitor went from 31 fF to 14 fF to keep the delay near 8 ns. The decide bench's vdda charge over one integration fell from 500 fC to 310 fC at tt.
+
+Noise referred through A_0
+   The noise bench referred the preamplifier's output noise through A_0 from an .ac run, but the pair now integrates for only about 32 ns before the latch fires, where its gain is 0.71 to 0.79 of A_0. The bench now takes the gain at the firing edge from its own transient, timed as the converter runs, so noise_uv went from 46.4, 32.9 and 68.8 uV to about 62, 46 and 88 uV at tt, ss_cold and ff_hot.
+
+Latch noise at its balanced operating point
+   Held with lat high at its balanced operating point, the latch cell sits with its input pair in deep triode (xp near 1.05 V at tt), and its input noise read 24 to 35 mV. The noise bench now holds a second latch instance in its integration phase with noiseless 10 kohm loads on xp and xn, which stand in for the capacitance they discharge. With the same band and bias it agrees with the earlier replica of the input pair within 0.3%.
+
+nbias loaded by the noise bench's latch
+   The held latch first shared nbias with the comparator and deepened its dip at firing (0.776 V against 0.786 V at tt), which moved the gain at firing from 11.28 to 9.91. The held latch now has its own bias source at the level that nbias has at firing.
+
+Offset search at its bracket edge
+   The offset search halves +-8.192 mV nine times, and a sample beyond the bracket would have been reported at its edge. A search that ends at an edge now prints no figure and fails the run. A copy of the bench with a 20 mV input offset was run once at tt and failed as intended.

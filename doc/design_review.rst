@@ -87,3 +87,43 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - With vdd absent the sg13_lv PMOS of each bottom-plate driver sees 0 V on its gate, so vref reaches the bottom plates and the inputs, and its source-to-well junction feeds the dead vdd rail.
      - vref enters the drivers through an sg13_hv switch that the leakers hold open while vdd is absent. Not built yet. The vref PMOS well was moved to vref, which removes the path into the vdd rail.
      - power_up bench (vdda 1 ms ahead of vdd) with the rows power_up_vref and power_up_input, 1 uA each. The case holds: 877 uA from vref and 438 uA into an input at tt. Both rows stay in signoff/pending until the switch is built.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a designer reads it: leaf netlists, the levels above them, the benches, sar_ctrl, the waveforms of two conversions and the sign-off table of a clean-clone CI run. Five more faults were shown with a failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - The bp_drivers were enabled from smp_in_n in the vdd domain, about one up_shifter delay before input_tg opened, so vref and the drivers fought the input source through closed switches at f1.
+     - Break before make. Each cdac has a drive_enable cell, which enables its drivers only when smp_in_n is high, the input_tg NMOS gate has fallen below the TG's off level and its PMOS gate has risen past about 60% of vdda. Release still follows smp_in_n, ahead of the switches.
+     - drive_gap row (converter bench, the gate waveforms of every conversion deck, every corner) and drive_gap_split row (shifter bench at vdda 2.97 V and 3.63 V, every corner). The converter bench prints input_charge_fc.
+   * - D5
+     - high
+     - The preamplifier turned on at f1, and at each later falling edge, while the DAC was still slewing. It integrated the transient, overloaded and was still recovering when the latch fired, so an input 0.3 LSB below the threshold of code 512 read 512 at tt.
+     - A settle timer in the preamp. Its node run rises about 7.8 ns after pre_en has risen and done has fallen, and the tail and both equalisers follow run, so the pair starts from balance once the DAC has settled. run falls within three gate delays of done.
+     - threshold_512 row (inputs 0.25 LSB either side of the threshold of code 512, every corner). The thresholds of codes 256 and 768 were run once outside CI (`make thresholds`).
+   * - D2
+     - medium
+     - The noise bench referred the preamplifier's output noise through A_0, although the latch fires before the preamplifier settles, so the estimate read low.
+     - The noise bench takes the gain at the firing edge from its own transient, timed as the converter runs, and refers both the preamplifier and the latch noise through it.
+     - noise row.
+   * - D3
+     - medium
+     - The offset search brackets +-8.192 mV, and a sample beyond it would be reported at the bracket edge.
+     - A search that ends at its bracket edge prints no figure and fails the run.
+     - offset bench. Checked once with a 20 mV input offset, which failed the run as intended.
+   * - D4
+     - low
+     - The noise bench copied the latch input-pair sizes into a replica.
+     - The noise bench uses a second instance of the latch cell, held in its integration phase.
+     - noise row.

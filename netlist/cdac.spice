@@ -4,17 +4,19 @@
 xarray top b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd cap_array
 
 * BOTTOM-PLATE DRIVERS
-xdrv9 b9 d9 en vref vdd vss bp_driver
-xdrv8 b8 d8 en vref vdd vss bp_driver
-xdrv7 b7 d7 en vref vdd vss bp_driver
-xdrv6 b6 d6 en vref vdd vss bp_driver
-xdrv5 b5 d5 en vref vdd vss bp_driver
-xdrv4 b4 d4 en vref vdd vss bp_driver
-xdrv3 b3 d3 en vref vdd vss bp_driver
-xdrv2 b2 d2 en vref vdd vss bp_driver
-xdrv1 b1 d1 en vref vdd vss bp_driver
-xdrv0 b0 d0 en vref vdd vss bp_driver
-xdrvd bd vss en vref vdd vss bp_driver
+* Enabled only once input_tg is open (break before make).
+xen en smp_in smp_in_b en_drv vdd vdda vss drive_enable
+xdrv9 b9 d9 en_drv vref vdd vss bp_driver
+xdrv8 b8 d8 en_drv vref vdd vss bp_driver
+xdrv7 b7 d7 en_drv vref vdd vss bp_driver
+xdrv6 b6 d6 en_drv vref vdd vss bp_driver
+xdrv5 b5 d5 en_drv vref vdd vss bp_driver
+xdrv4 b4 d4 en_drv vref vdd vss bp_driver
+xdrv3 b3 d3 en_drv vref vdd vss bp_driver
+xdrv2 b2 d2 en_drv vref vdd vss bp_driver
+xdrv1 b1 d1 en_drv vref vdd vss bp_driver
+xdrv0 b0 d0 en_drv vref vdd vss bp_driver
+xdrvd bd vss en_drv vref vdd vss bp_driver
 
 * INPUT SAMPLING
 xtg9 vin b9 smp_in smp_in_b vdda vss input_tg
@@ -35,7 +37,7 @@ xtop top vcm smp_top vss top_switch
 * WIRE LOADS
 cw_vin vin vss 20f
 cw_vref vref vss 30f
-cw_en en vss 15f
+cw_en en_drv vss 15f
 cw_smp_in smp_in vss 15f
 cw_smp_in_b smp_in_b vss 15f
 

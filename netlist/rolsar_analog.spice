@@ -11,9 +11,9 @@ xup_pre pre_en pre_en_a pre_en_b vdd vdda vss up_shifter
 xup_lat lat lat_a lat_b vdd vdda vss up_shifter
 
 * DAC
-* The drivers take smp_in_n straight from the logic, so they turn on about one
-* level-shifter delay (2 ns) before the input switches open. The top plates
-* are already open then, so only the input sees the overlap.
+* Each cdac enables its drivers from smp_in_n and from input_tg's own gates,
+* so they turn on only after the input switches have opened. They turn off
+* from smp_in_n, about one level-shifter delay before the switches close.
 xdac_p top_p vinp vcm dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 smp_in_n smp_top smp_in smp_in_b vref vdd vdda vss cdac
 xdac_n top_n vinn vcm dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 smp_in_n smp_top smp_in smp_in_b vref vdd vdda vss cdac
 

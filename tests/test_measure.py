@@ -115,3 +115,44 @@ def test_analysis_seconds():
     assert measure.analysis_seconds("Total analysis time (seconds) = 125.123\n") == pytest.approx(125.123)
     with pytest.raises(measure.MeasureError):
         measure.analysis_seconds("Total elapsed time (seconds) = 3\n")
+
+
+# THRESHOLD CASES
+
+def test_misses_counted_either_order():
+    assert measure.misses([511, 512], [511, 512]) == 0
+    assert measure.misses([512, 512], [511, 512]) == 1
+    assert measure.misses([512, 511], [511, 512]) == 2
+
+
+def test_misses_need_pairs():
+    with pytest.raises(measure.MeasureError):
+        measure.misses([511], [511, 512])
+    with pytest.raises(measure.MeasureError):
+        measure.misses([], [])
+
+
+def test_threshold_cases_straddle_code_512():
+    below = measure.threshold(512, VREF) - 0.25 * measure.lsb(VREF)
+    above = measure.threshold(512, VREF) + 0.25 * measure.lsb(VREF)
+    assert measure.ideal_code(below, VREF) == 511
+    assert measure.ideal_code(above, VREF) == 512
+
+
+# BREAK BEFORE MAKE
+
+def test_gap_known_answer():
+    # switches off at 10 and 11 ns, drivers on at 12 and 13 ns
+    assert measure.break_before_make([10e-9, 11e-9], [13e-9, 12e-9]) == pytest.approx(1e-9)
+
+
+def test_gap_takes_last_switch_and_first_driver_in_either_order():
+    assert measure.break_before_make([11e-9, 10e-9], [12e-9, 13e-9]) == pytest.approx(1e-9)
+    assert measure.break_before_make([10e-9, 11e-9], [12e-9, 10.5e-9]) == pytest.approx(-0.5e-9)
+
+
+def test_gap_needs_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.break_before_make([], [12e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.break_before_make([10e-9], [])

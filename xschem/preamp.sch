@@ -454,10 +454,10 @@ C {lab_pin.sym} -20 420 0 0 {name=l282 lab=pre_en}
 C {lab_pin.sym} 20 450 0 1 {name=l283 lab=on}
 C {lab_pin.sym} 20 420 0 1 {name=l284 lab=vss}
 T {1u/0.45u switches: tail into the
-pair while pre_en is high and done low} 45 395 0 0 0.25 0.25 {}
+pair while pre_en and run are high} 45 395 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 520 0 0 {name=MON2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l285 lab=on}
-C {lab_pin.sym} -20 520 0 0 {name=l286 lab=done_b}
+C {lab_pin.sym} -20 520 0 0 {name=l286 lab=run}
 C {lab_pin.sym} 20 550 0 1 {name=l287 lab=tail}
 C {lab_pin.sym} 20 520 0 1 {name=l288 lab=vss}
 T {as MON1} 45 495 0 0 0.25 0.25 {}
@@ -477,7 +477,7 @@ T {1u/0.45u switches: tail to vdda
 while off, so the mirror stays biased} 645 495 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 520 0 0 {name=MOFF2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 490 0 1 {name=l297 lab=vdda}
-C {lab_pin.sym} 1080 520 0 0 {name=l298 lab=done}
+C {lab_pin.sym} 1080 520 0 0 {name=l298 lab=run_b}
 C {lab_pin.sym} 1120 550 0 1 {name=l299 lab=tail}
 C {lab_pin.sym} 1120 520 0 1 {name=l300 lab=vss}
 T {as MOFF1} 1145 495 0 0 0.25 0.25 {}
@@ -488,62 +488,131 @@ C {lab_pin.sym} 620 690 0 1 {name=l303 lab=vss}
 C {lab_pin.sym} 620 660 0 1 {name=l304 lab=vss}
 T {0.5u/8u, about 0.1 uA: holds the
 emitter while the tail is off} 645 635 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 420 0 0 {name=MINVP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 450 0 1 {name=l305 lab=done_b}
-C {lab_pin.sym} 1580 420 0 0 {name=l306 lab=done}
-C {lab_pin.sym} 1620 390 0 1 {name=l307 lab=vdda}
-C {lab_pin.sym} 1620 420 0 1 {name=l308 lab=vdda}
-T {done_b inverter} 1645 395 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 520 0 0 {name=MINVN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 490 0 1 {name=l309 lab=done_b}
-C {lab_pin.sym} 1580 520 0 0 {name=l310 lab=done}
-C {lab_pin.sym} 1620 550 0 1 {name=l311 lab=vss}
-C {lab_pin.sym} 1620 520 0 1 {name=l312 lab=vss}
-T {0.5u/0.45u} 1645 495 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 420 0 0 {name=MEQ1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 450 0 1 {name=l313 lab=outp}
-C {lab_pin.sym} 2080 420 0 0 {name=l314 lab=pre_en}
-C {lab_pin.sym} 2120 390 0 1 {name=l315 lab=outn}
-C {lab_pin.sym} 2120 420 0 1 {name=l316 lab=vdda}
+C {lab_pin.sym} 2120 450 0 1 {name=l305 lab=outp}
+C {lab_pin.sym} 2080 420 0 0 {name=l306 lab=pre_en}
+C {lab_pin.sym} 2120 390 0 1 {name=l307 lab=outn}
+C {lab_pin.sym} 2120 420 0 1 {name=l308 lab=vdda}
 T {1u/0.45u equaliser, on while
-pre_en is low or done high} 2145 395 0 0 0.25 0.25 {}
+pre_en or run is low} 2145 395 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 520 0 0 {name=MEQ2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 550 0 1 {name=l317 lab=outp}
-C {lab_pin.sym} 2080 520 0 0 {name=l318 lab=done_b}
-C {lab_pin.sym} 2120 490 0 1 {name=l319 lab=outn}
-C {lab_pin.sym} 2120 520 0 1 {name=l320 lab=vdda}
+C {lab_pin.sym} 2120 550 0 1 {name=l309 lab=outp}
+C {lab_pin.sym} 2080 520 0 0 {name=l310 lab=run}
+C {lab_pin.sym} 2120 490 0 1 {name=l311 lab=outn}
+C {lab_pin.sym} 2120 520 0 1 {name=l312 lab=vdda}
 T {as MEQ1} 2145 495 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 420 0 0 {name=MEQC1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 450 0 1 {name=l321 lab=colp}
-C {lab_pin.sym} 2580 420 0 0 {name=l322 lab=pre_en}
-C {lab_pin.sym} 2620 390 0 1 {name=l323 lab=coln}
-C {lab_pin.sym} 2620 420 0 1 {name=l324 lab=vdda}
+C {lab_pin.sym} 2620 450 0 1 {name=l313 lab=colp}
+C {lab_pin.sym} 2580 420 0 0 {name=l314 lab=pre_en}
+C {lab_pin.sym} 2620 390 0 1 {name=l315 lab=coln}
+C {lab_pin.sym} 2620 420 0 1 {name=l316 lab=vdda}
 T {1u/0.45u collector equaliser: the
 collectors keep the last decision
 otherwise (code 767 read 768)} 2645 395 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 520 0 0 {name=MEQC2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 550 0 1 {name=l325 lab=colp}
-C {lab_pin.sym} 2580 520 0 0 {name=l326 lab=done_b}
-C {lab_pin.sym} 2620 490 0 1 {name=l327 lab=coln}
-C {lab_pin.sym} 2620 520 0 1 {name=l328 lab=vdda}
+C {lab_pin.sym} 2620 550 0 1 {name=l317 lab=colp}
+C {lab_pin.sym} 2580 520 0 0 {name=l318 lab=run}
+C {lab_pin.sym} 2620 490 0 1 {name=l319 lab=coln}
+C {lab_pin.sym} 2620 520 0 1 {name=l320 lab=vdda}
 T {as MEQC1} 2645 495 0 0 0.25 0.25 {}
-T {WIRING ESTIMATES} -100 800 0 0 0.4 0.4 {}
-C {capa.sym} 0 900 0 0 {name=cw_emit m=1 value=20f}
-C {lab_pin.sym} 0 870 0 1 {name=l329 lab=emit}
-C {lab_pin.sym} 0 930 0 1 {name=l330 lab=vss}
-C {capa.sym} 120 900 0 0 {name=cw_colp m=1 value=15f}
-C {lab_pin.sym} 120 870 0 1 {name=l331 lab=colp}
-C {lab_pin.sym} 120 930 0 1 {name=l332 lab=vss}
-C {capa.sym} 240 900 0 0 {name=cw_coln m=1 value=15f}
-C {lab_pin.sym} 240 870 0 1 {name=l333 lab=coln}
-C {lab_pin.sym} 240 930 0 1 {name=l334 lab=vss}
-C {capa.sym} 360 900 0 0 {name=cw_outp m=1 value=10f}
-C {lab_pin.sym} 360 870 0 1 {name=l335 lab=outp}
-C {lab_pin.sym} 360 930 0 1 {name=l336 lab=vss}
-C {capa.sym} 480 900 0 0 {name=cw_outn m=1 value=10f}
-C {lab_pin.sym} 480 870 0 1 {name=l337 lab=outn}
-C {lab_pin.sym} 480 930 0 1 {name=l338 lab=vss}
-C {capa.sym} 600 900 0 0 {name=cw_tail m=1 value=5f}
-C {lab_pin.sym} 600 870 0 1 {name=l339 lab=tail}
-C {lab_pin.sym} 600 930 0 1 {name=l340 lab=vss}
+T {SETTLE TIMER} -100 760 0 0 0.4 0.4 {}
+T {run rises a fixed ramp time after pre_en has risen and done has fallen, so the pair starts from balance
+once the DAC has settled. It falls within three gate delays of done, so the tail still stops at the decision.} -100 790 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 420 0 0 {name=MINVP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 450 0 1 {name=l321 lab=done_b}
+C {lab_pin.sym} 1580 420 0 0 {name=l322 lab=done}
+C {lab_pin.sym} 1620 390 0 1 {name=l323 lab=vdda}
+C {lab_pin.sym} 1620 420 0 1 {name=l324 lab=vdda}
+T {done_b inverter} 1645 395 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 520 0 0 {name=MINVN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 490 0 1 {name=l325 lab=done_b}
+C {lab_pin.sym} 1580 520 0 0 {name=l326 lab=done}
+C {lab_pin.sym} 1620 550 0 1 {name=l327 lab=vss}
+C {lab_pin.sym} 1620 520 0 1 {name=l328 lab=vss}
+T {0.5u/0.45u} 1645 495 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MRP1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 930 0 1 {name=l329 lab=ramp}
+C {lab_pin.sym} -20 900 0 0 {name=l330 lab=pre_en}
+C {lab_pin.sym} 20 870 0 1 {name=l331 lab=vdda}
+C {lab_pin.sym} 20 900 0 1 {name=l332 lab=vdda}
+T {1u/0.45u, resets the ramp
+while pre_en is low or done high} 45 875 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 900 0 0 {name=MRP2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 930 0 1 {name=l333 lab=ramp}
+C {lab_pin.sym} 480 900 0 0 {name=l334 lab=done_b}
+C {lab_pin.sym} 520 870 0 1 {name=l335 lab=vdda}
+C {lab_pin.sym} 520 900 0 1 {name=l336 lab=vdda}
+T {as MRP1} 545 875 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MRN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l337 lab=ramp}
+C {lab_pin.sym} -20 1000 0 0 {name=l338 lab=pre_en}
+C {lab_pin.sym} 20 1030 0 1 {name=l339 lab=ramp_m1}
+C {lab_pin.sym} 20 1000 0 1 {name=l340 lab=vss}
+T {1u/0.45u series switches} 45 975 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=MRN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 1 {name=l341 lab=ramp_m1}
+C {lab_pin.sym} -20 1100 0 0 {name=l342 lab=done_b}
+C {lab_pin.sym} 20 1130 0 1 {name=l343 lab=ramp_m2}
+C {lab_pin.sym} 20 1100 0 1 {name=l344 lab=vss}
+T {as MRN1} 45 1075 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MRL l=2u w=2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l345 lab=ramp_m2}
+C {lab_pin.sym} -20 1200 0 0 {name=l346 lab=nbias}
+C {lab_pin.sym} 20 1230 0 1 {name=l347 lab=vss}
+C {lab_pin.sym} 20 1200 0 1 {name=l348 lab=vss}
+T {4 units of the 2 uA
+reference: the ramp current} 45 1175 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 500 1050 0 0 {name=CR model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 1020 0 1 {name=l349 lab=ramp}
+C {lab_pin.sym} 500 1080 0 1 {name=l350 lab=vss}
+T {14 fF: with the devices, about 8 ns
+from release to run at 8 uA} 525 1025 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 900 0 0 {name=MRIP l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 930 0 1 {name=l351 lab=run}
+C {lab_pin.sym} 980 900 0 0 {name=l352 lab=ramp}
+C {lab_pin.sym} 1020 870 0 1 {name=l353 lab=vdda}
+C {lab_pin.sym} 1020 900 0 1 {name=l354 lab=vdda}
+T {P 0.5u/2u: limits the crossing current
+while the ramp falls slowly} 1045 875 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1000 0 0 {name=MRIN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 970 0 1 {name=l355 lab=run}
+C {lab_pin.sym} 980 1000 0 0 {name=l356 lab=ramp}
+C {lab_pin.sym} 1020 1030 0 1 {name=l357 lab=vss}
+C {lab_pin.sym} 1020 1000 0 1 {name=l358 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 900 0 0 {name=MRBP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 930 0 1 {name=l359 lab=run_b}
+C {lab_pin.sym} 1480 900 0 0 {name=l360 lab=run}
+C {lab_pin.sym} 1520 870 0 1 {name=l361 lab=vdda}
+C {lab_pin.sym} 1520 900 0 1 {name=l362 lab=vdda}
+T {P 1u, N 0.5u: run_b inverter} 1545 875 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1000 0 0 {name=MRBN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 970 0 1 {name=l363 lab=run_b}
+C {lab_pin.sym} 1480 1000 0 0 {name=l364 lab=run}
+C {lab_pin.sym} 1520 1030 0 1 {name=l365 lab=vss}
+C {lab_pin.sym} 1520 1000 0 1 {name=l366 lab=vss}
+T {WIRING ESTIMATES} -100 1300 0 0 0.4 0.4 {}
+C {capa.sym} 0 1400 0 0 {name=cw_emit m=1 value=20f}
+C {lab_pin.sym} 0 1370 0 1 {name=l367 lab=emit}
+C {lab_pin.sym} 0 1430 0 1 {name=l368 lab=vss}
+C {capa.sym} 120 1400 0 0 {name=cw_colp m=1 value=15f}
+C {lab_pin.sym} 120 1370 0 1 {name=l369 lab=colp}
+C {lab_pin.sym} 120 1430 0 1 {name=l370 lab=vss}
+C {capa.sym} 240 1400 0 0 {name=cw_coln m=1 value=15f}
+C {lab_pin.sym} 240 1370 0 1 {name=l371 lab=coln}
+C {lab_pin.sym} 240 1430 0 1 {name=l372 lab=vss}
+C {capa.sym} 360 1400 0 0 {name=cw_outp m=1 value=10f}
+C {lab_pin.sym} 360 1370 0 1 {name=l373 lab=outp}
+C {lab_pin.sym} 360 1430 0 1 {name=l374 lab=vss}
+C {capa.sym} 480 1400 0 0 {name=cw_outn m=1 value=10f}
+C {lab_pin.sym} 480 1370 0 1 {name=l375 lab=outn}
+C {lab_pin.sym} 480 1430 0 1 {name=l376 lab=vss}
+C {capa.sym} 600 1400 0 0 {name=cw_tail m=1 value=5f}
+C {lab_pin.sym} 600 1370 0 1 {name=l377 lab=tail}
+C {lab_pin.sym} 600 1430 0 1 {name=l378 lab=vss}
+C {capa.sym} 720 1400 0 0 {name=cw_ramp m=1 value=3f}
+C {lab_pin.sym} 720 1370 0 1 {name=l379 lab=ramp}
+C {lab_pin.sym} 720 1430 0 1 {name=l380 lab=vss}
+C {capa.sym} 840 1400 0 0 {name=cw_run m=1 value=5f}
+C {lab_pin.sym} 840 1370 0 1 {name=l381 lab=run}
+C {lab_pin.sym} 840 1430 0 1 {name=l382 lab=vss}
 T {Generated by xschem/draw/comparator_cells.py (make schematics). Edit the script, not this file.} -500 -1200 0 0 0.3 0.3 {}

@@ -41,21 +41,36 @@ def preamp():
     s.mos("nh", 800, 160, "MKN", "coln", "nbias", "vss", "vss", "0.8u", "8u", note="as MKP")
 
     s.text(-100, 300, "TAIL AND STEERING", 0.4)
-    s.mos("nh", 0, 420, "MON1", "emit", "pre_en", "on", "vss", "1u", "0.45u", note="1u/0.45u switches: tail into the\npair while pre_en is high and done low")
-    s.mos("nh", 0, 520, "MON2", "on", "done_b", "tail", "vss", "1u", "0.45u", note="as MON1")
+    s.mos("nh", 0, 420, "MON1", "emit", "pre_en", "on", "vss", "1u", "0.45u", note="1u/0.45u switches: tail into the\npair while pre_en and run are high")
+    s.mos("nh", 0, 520, "MON2", "on", "run", "tail", "vss", "1u", "0.45u", note="as MON1")
     s.mos("nh", 0, 660, "MT", "tail", "nbias", "vss", "vss", "2u", "2u", m=4, note="4 units of the 2 uA\nreference, 8 uA")
     s.mos("nh", 600, 520, "MOFF1", "vdda", "pre_en_b", "tail", "vss", "1u", "0.45u", note="1u/0.45u switches: tail to vdda\nwhile off, so the mirror stays biased")
-    s.mos("nh", 1100, 520, "MOFF2", "vdda", "done", "tail", "vss", "1u", "0.45u", note="as MOFF1")
+    s.mos("nh", 1100, 520, "MOFF2", "vdda", "run_b", "tail", "vss", "1u", "0.45u", note="as MOFF1")
     s.mos("nh", 600, 660, "MKE", "emit", "nbias", "vss", "vss", "0.5u", "8u", note="0.5u/8u, about 0.1 uA: holds the\nemitter while the tail is off")
+    s.mos("ph", 2100, 420, "MEQ1", "outp", "pre_en", "outn", "vdda", "1u", "0.45u", note="1u/0.45u equaliser, on while\npre_en or run is low")
+    s.mos("ph", 2100, 520, "MEQ2", "outp", "run", "outn", "vdda", "1u", "0.45u", note="as MEQ1")
+    s.mos("ph", 2600, 420, "MEQC1", "colp", "pre_en", "coln", "vdda", "1u", "0.45u", note="1u/0.45u collector equaliser: the\ncollectors keep the last decision\notherwise (code 767 read 768)")
+    s.mos("ph", 2600, 520, "MEQC2", "colp", "run", "coln", "vdda", "1u", "0.45u", note="as MEQC1")
+
+    s.text(-100, 760, "SETTLE TIMER", 0.4)
+    s.text(-100, 790, "run rises a fixed ramp time after pre_en has risen and done has fallen, so the pair starts from balance\n"
+                      "once the DAC has settled. It falls within three gate delays of done, so the tail still stops at the decision.")
     s.mos("ph", 1600, 420, "MINVP", "done_b", "done", "vdda", "vdda", "1u", "0.45u", note="done_b inverter")
     s.mos("nh", 1600, 520, "MINVN", "done_b", "done", "vss", "vss", "0.5u", "0.45u", note="0.5u/0.45u")
-    s.mos("ph", 2100, 420, "MEQ1", "outp", "pre_en", "outn", "vdda", "1u", "0.45u", note="1u/0.45u equaliser, on while\npre_en is low or done high")
-    s.mos("ph", 2100, 520, "MEQ2", "outp", "done_b", "outn", "vdda", "1u", "0.45u", note="as MEQ1")
-    s.mos("ph", 2600, 420, "MEQC1", "colp", "pre_en", "coln", "vdda", "1u", "0.45u", note="1u/0.45u collector equaliser: the\ncollectors keep the last decision\notherwise (code 767 read 768)")
-    s.mos("ph", 2600, 520, "MEQC2", "colp", "done_b", "coln", "vdda", "1u", "0.45u", note="as MEQC1")
+    s.mos("ph", 0, 900, "MRP1", "ramp", "pre_en", "vdda", "vdda", "1u", "0.45u", note="1u/0.45u, resets the ramp\nwhile pre_en is low or done high")
+    s.mos("ph", 500, 900, "MRP2", "ramp", "done_b", "vdda", "vdda", "1u", "0.45u", note="as MRP1")
+    s.mos("nh", 0, 1000, "MRN1", "ramp", "pre_en", "ramp_m1", "vss", "1u", "0.45u", note="1u/0.45u series switches")
+    s.mos("nh", 0, 1100, "MRN2", "ramp_m1", "done_b", "ramp_m2", "vss", "1u", "0.45u", note="as MRN1")
+    s.mos("nh", 0, 1200, "MRL", "ramp_m2", "nbias", "vss", "vss", "2u", "2u", m=4, note="4 units of the 2 uA\nreference: the ramp current")
+    s.cmim(500, 1050, "CR", "ramp", "vss", "3e-6", "3e-6", note="14 fF: with the devices, about 8 ns\nfrom release to run at 8 uA")
+    s.mos("ph", 1000, 900, "MRIP", "run", "ramp", "vdda", "vdda", "0.5u", "2u", note="P 0.5u/2u: limits the crossing current\nwhile the ramp falls slowly")
+    s.mos("nh", 1000, 1000, "MRIN", "run", "ramp", "vss", "vss", "0.5u", "0.45u")
+    s.mos("ph", 1500, 900, "MRBP", "run_b", "run", "vdda", "vdda", "1u", "0.45u", note="P 1u, N 0.5u: run_b inverter")
+    s.mos("nh", 1500, 1000, "MRBN", "run_b", "run", "vss", "vss", "0.5u", "0.45u")
 
     wiring(s, [("cw_emit", "emit", "20f"), ("cw_colp", "colp", "15f"), ("cw_coln", "coln", "15f"),
-               ("cw_outp", "outp", "10f"), ("cw_outn", "outn", "10f"), ("cw_tail", "tail", "5f")], 0, 900)
+               ("cw_outp", "outp", "10f"), ("cw_outn", "outn", "10f"), ("cw_tail", "tail", "5f"),
+               ("cw_ramp", "ramp", "3f"), ("cw_run", "run", "5f")], 0, 1400)
     s.write(f"{OUT}/preamp.sch", SCRIPT)
 
 

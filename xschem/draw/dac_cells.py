@@ -62,6 +62,43 @@ def bp_driver(path):
     s.write(path, SCRIPT)
 
 
+def drive_enable(path):
+    s = Sch()
+    ports(s, [("in", "en_in"), ("in", "tg_n"), ("in", "tg_p"), ("out", "en"), ("io", "vdd"), ("io", "vdda"), ("io", "vss")])
+    s.text(0, -110, "The drivers may only turn on once input_tg is open, so en needs the logic's enable and both\n"
+                    "input_tg gates past their off levels. The logic's enable falls first, so release stays fast.", 0.25)
+
+    s.text(0, -40, "NMOS GATE SENSE", 0.4)
+    s.mos("ph", 200, 40, "M1", "n_open", "tg_n", "vdd", "vdd", "2u", "0.45u",
+          note="2u/0.45u hv from vdd: on only once tg_n is\nbelow about vdd - 0.8 V, past the TG NMOS off level")
+    s.mos("nh", 200, 140, "M2", "n_open", "tg_n", "vss", "vss", "0.5u", "0.45u", note="0.5u/0.45u, weak, sets a low threshold")
+
+    s.text(0, 220, "PMOS GATE SENSE", 0.4)
+    s.mos("ph", 200, 300, "M3", "p_high_b", "tg_p", "vdda", "vdda", "2u", "0.45u",
+          note="P 2u/0.45u against N 0.5u/2u: falls only\nonce tg_p is about 60% of vdda")
+    s.mos("nh", 200, 400, "M4", "p_high_b", "tg_p", "vss", "vss", "0.5u", "2u")
+    s.mos("ph", 200, 500, "M5", "p_open", "p_high_b", "vdd", "vdd", "2u", "0.45u", note="as M1")
+    s.mos("nh", 200, 600, "M6", "p_open", "p_high_b", "vss", "vss", "0.5u", "0.45u", note="as M2")
+
+    s.text(600, -40, "NAND3", 0.4)
+    s.mos("pl", 700, 40, "M7", "en_b", "en_in", "vdd", "vdd", "1u", "0.13u", note="1u, fast release from the logic")
+    s.mos("pl", 700, 140, "M8", "en_b", "n_open", "vdd", "vdd", "0.5u", "0.13u")
+    s.mos("pl", 700, 240, "M9", "en_b", "p_open", "vdd", "vdd", "0.5u", "0.13u")
+    s.mos("nl", 1100, 40, "M10", "en_b", "en_in", "nand_m1", "vss", "1u", "0.13u", note="1u series stack")
+    s.mos("nl", 1100, 140, "M11", "nand_m1", "n_open", "nand_m2", "vss", "1u", "0.13u")
+    s.mos("nl", 1100, 240, "M12", "nand_m2", "p_open", "vss", "vss", "1u", "0.13u")
+
+    s.text(1500, -40, "OUTPUT", 0.4)
+    s.mos("pl", 1600, 40, "M13", "en", "en_b", "vdd", "vdd", "4u", "0.13u", ng=2,
+          note="P 4u, N 2u: eleven driver enables,\nabout 100 fF with the run")
+    s.mos("nl", 1600, 140, "M14", "en", "en_b", "vss", "vss", "2u", "0.13u")
+
+    s.text(1500, 220, "WIRE LOADS", 0.4)
+    for k, net in enumerate(("n_open", "p_high_b", "p_open", "en_b")):
+        s.wire_cap(1600 + 200 * k, 320, f"cw_{net}", net, "vss", "1f")
+    s.write(path, SCRIPT)
+
+
 def cap_array(path):
     s = Sch()
     bits = [f"b{i}" for i in range(9, -1, -1)] + ["bd"]
@@ -126,5 +163,5 @@ def up_shifter(path):
 
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else str(Path(__file__).resolve().parents[1])
-    for cell in ("top_switch", "input_tg", "bp_driver", "cap_array", "up_shifter"):
+    for cell in ("top_switch", "input_tg", "bp_driver", "drive_enable", "cap_array", "up_shifter"):
         globals()[cell](f"{out}/{cell}.sch")
