@@ -103,3 +103,9 @@ nbias loaded by the noise bench's latch
 
 Offset search at its bracket edge
    The offset search halves +-8.192 mV nine times, and a sample beyond the bracket would have been reported at its edge. A search that ends at an edge now prints no figure and fails the run. A copy of the bench with a 20 mV input offset was run once at tt and failed as intended.
+
+Thresholds of codes 256 and 768
+   `make thresholds` ran inputs 0.25 LSB either side of the thresholds of codes 256 and 768 once, outside CI, at tt, ss_cold and ff_hot. All twelve converted to their own codes (255 and 256, 767 and 768). Before the settle timer was added, only code 512 had been run this close to a threshold.
+
+Offset with the shorter integration
+   The pair now integrates for about 32 ns instead of about 40 ns, so the latch's offset is divided by a smaller gain. The 30-sample offset sigma at ff_hot moved from 1.14 mV to 1.16 mV (CI runs before and after), just above the 1.15 mV design target and under the 1.5 mV limit.
