@@ -2,11 +2,11 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-LEAVES := cap_array bp_driver drive_enable input_tg top_switch preamp latch down_shifter up_shifter bias
+LEAVES := cap_array bp_driver drive_enable vref_switch input_tg top_switch preamp latch down_shifter up_shifter bias clk_watch
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics clean test convert plot thresholds
+.PHONY: all netlists schematics clean test convert plot plot-clock thresholds crossings
 
 all: netlists cosim
 
@@ -23,7 +23,7 @@ build/xschem/%.spice: xschem/%.sch
 
 # The leaf schematics are written by the scripts in xschem/draw.
 schematics:
-	cd xschem/draw && python3 comparator_cells.py && python3 dac_cells.py
+	cd xschem/draw && python3 comparator_cells.py && python3 dac_cells.py && python3 clock_cells.py
 
 clean:
 	rm -rf build
@@ -44,6 +44,19 @@ thresholds: all
 	-signoff sim benches/thresholds.toml thresholds --corner tt,ss_cold,ff_hot --out build/thresholds > build/thresholds.log 2>&1
 	grep -E '^thresholds ' build/thresholds.log | tr ',' '\n'
 
+# Outside CI: each block's shortest bench at the crossings of benches/crossings.toml.
+CROSSINGS := ss_cold_fast_passives,ff_hot_slow_passives,ff_hot_low_supply,tt_hot_slow_hbt,ss_cold_split
+
+crossings: all
+	-for bench in decide noise vce driver shifter dac_units clk_watch power_up clock_stop; do \
+	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench; done > build/crossings.log 2>&1
+	-signoff sim benches/crossings.toml base_charge --corner tt_hot_slow_hbt --out build/crossings/base_charge >> build/crossings.log 2>&1
+	grep -E '^[a-z_]+ [a-z_]+: ' build/crossings.log
+
+plot-clock: all
+	-signoff sim signoff/rolsar.toml clock_return --corner tt --out build/plot-clock > build/plot-clock.log 2>&1
+	cd benches && python3 plot_clock_return.py ../build/plot-clock ../doc/plots/clock_return_tt.png
+
 plot: all
 	-signoff sim signoff/rolsar.toml converter --corner tt --out build/plot > build/plot.log 2>&1
 	cd benches && python3 plot_conversion.py ../build/plot ../doc/plots/conversion_tt.png below_512
@@ -60,6 +73,6 @@ cosim: build/cosim/sar_cosim.so
 build/cosim/sar_cosim.so: $(COSIM_RTL)
 	rm -rf build/cosim
 	mkdir -p build/cosim
-	cd build/cosim && ngspice vlnggen -- --top-module sar_cosim $(COSIM_RTL:%=$(CURDIR)/%) \
+	cd build/cosim && ngspice vlnggen -- --x-initial-edge --top-module sar_cosim $(COSIM_RTL:%=$(CURDIR)/%) \
 	  </dev/null >vlnggen.log 2>&1
 	mv build/cosim/.so $@

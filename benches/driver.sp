@@ -10,12 +10,23 @@ vvss vss 0 0
 vvcm vcm_source 0 1.5
 rvcm vcm_source vcm 500
 
+* REFERENCE SWITCHES
+* As in the converter, each detector has its input on vdd and drives two
+* switches. The rising and falling cases take one each, the grounded MSB and
+* the on-resistance probe the other pair.
+xok_a vdd vdd_ok_a vdd_ok_a_b vdd vdda vss up_shifter
+xok_b vdd vdd_ok_b vdd_ok_b_b vdd vdda vss up_shifter
+
 * REFERENCES AND INPUTS
 * Each side has its own vref source so that the two transients do not mix.
 vvref_rise vref_rise_source 0 1.0
-rvref_rise vref_rise_source vref_rise 50
+rvref_rise vref_rise_source vref_rise_pin 50
+xref_rise vref_rise_pin vref_rise vdd_ok_a vss vref_switch
+cw_vref_rise vref_rise vss 30f
 vvref_fall vref_fall_source 0 1.0
-rvref_fall vref_fall_source vref_fall 50
+rvref_fall vref_fall_source vref_fall_pin 50
+xref_fall vref_fall_pin vref_fall vdd_ok_a vss vref_switch
+cw_vref_fall vref_fall vss 30f
 vvin_rise vin_rise_source 0 0
 rvin_rise vin_rise_source vin_rise 1k
 vvin_fall vin_fall_source 0 1.0
@@ -57,15 +68,27 @@ cw_b9 b9 vss 90f
 .ends grounded_msb
 
 vvref_ground vref_ground_source 0 1.0
-rvref_ground vref_ground_source vref_ground 50
+rvref_ground vref_ground_source vref_ground_pin 50
+xref_ground vref_ground_pin vref_ground vdd_ok_b vss vref_switch
+cw_vref_ground vref_ground vss 30f
 ren_ground convert_logic en_ground_a 50
 xbuf_en_ground en_ground en_ground_a vdd vss sg13g2_buf_4
 xground vin_rise high en_ground smp_in smp_in_b vref_ground vdd vdda vss grounded_msb
 
+* ON-RESISTANCE PROBE
+* 1 mA through a switch held at 1.0 V drops a few millivolts across it.
+vprobe probe_vref 0 1.0
+xref_probe probe_vref probe_rail vdd_ok_b vss vref_switch
+iprobe probe_rail vss 1m
+
 .control
 set num_threads=1
-save v(vdd) en_rise en_fall en_ground xrise.b9 xfall.b9 xground.b9 top_rise top_fall
+save v(vdd) en_rise en_fall en_ground xrise.b9 xfall.b9 xground.b9 top_rise top_fall probe_rail
 tran 10p 110n
+
+meas tran probe_v find v(probe_rail) at=30n
+let ron = (1.0 - probe_v)/1m
+echo "vref_switch_ohm = $&ron"
 
 meas tran supply_low find v(vdd) at=1n
 let half = supply_low/2

@@ -1,5 +1,8 @@
 import math
 import re
+from pathlib import Path
+
+import numpy as np
 
 BITS = 10
 FULL = 1 << BITS
@@ -124,3 +127,42 @@ def analysis_seconds(text):
     if not match:
         raise MeasureError("the log gives no analysis time")
     return float(match[1])
+
+
+# WAVEFORMS
+
+def read_raw(path):
+    """Real vectors of an ngspice binary rawfile, by lower-case name; a missing or cut file fails."""
+    try:
+        data = Path(path).read_bytes()
+        marker = data.index(b"Binary:\n")
+        header = data[:marker].decode(errors="replace").splitlines()
+        count = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in header if line.startswith("No. Points:")).split(":")[1])
+        start = header.index("Variables:") + 1
+        names = [line.split()[1].lower() for line in header[start:start + count]]
+    except (OSError, ValueError, StopIteration, IndexError) as error:
+        raise MeasureError(f"{path}: not an ngspice binary rawfile ({error})") from error
+    if len(data) - marker - 8 < count * points * 8:
+        raise MeasureError(f"{path}: {points} points of {count} vectors announced, fewer stored")
+    values = np.frombuffer(data[marker + 8:], dtype="<f8", count=count * points).reshape(points, count)
+    return {name: values[:, index] for index, name in enumerate(names)}
+
+
+def largest_difference(waves, pairs, start_s=0.0):
+    """Largest v(high) - v(low) over the (high, low) pairs of node names, from start_s on."""
+    if not pairs:
+        raise MeasureError("no node pairs given")
+    window = waves["time"] >= start_s
+    if not window.any():
+        raise MeasureError(f"no points after {start_s} s")
+    worst = -math.inf
+    for high, low in pairs:
+        for name in (high, low):
+            if f"v({name})" not in waves:
+                raise MeasureError(f"no vector v({name}) in the waveforms")
+        difference = waves[f"v({high})"][window] - waves[f"v({low})"][window]
+        if not np.all(np.isfinite(difference)):
+            raise MeasureError(f"v({high}) - v({low}) is not finite")
+        worst = max(worst, float(difference.max()))
+    return worst

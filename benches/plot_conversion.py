@@ -4,19 +4,7 @@ from pathlib import Path
 import numpy as np
 
 import whole_deck as wd
-
-
-def read_raw(path):
-    """Real vectors of an ngspice binary rawfile, by lower-case name."""
-    data = Path(path).read_bytes()
-    marker = data.index(b"Binary:\n")
-    header = data[:marker].decode(errors="replace").splitlines()
-    count = int(next(line for line in header if line.startswith("No. Variables:")).split(":")[1])
-    points = int(next(line for line in header if line.startswith("No. Points:")).split(":")[1])
-    start = header.index("Variables:") + 1
-    names = [line.split()[1].lower() for line in header[start:start + count]]
-    values = np.frombuffer(data[marker + 8:], dtype="<f8", count=count * points).reshape(points, count)
-    return {name: values[:, index] for index, name in enumerate(names)}
+from measure import read_raw
 
 
 def plot(raw_path, image_path, title):

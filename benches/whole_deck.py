@@ -29,6 +29,22 @@ def frame_start_ns(frame):
     return frame_edge_ns(frame, 0)
 
 
+def edge_index(frame, edge, falling=False):
+    """Half-period count of r<edge> (or f<edge>) of a frame from the first rising clock edge."""
+    return 2 * (1 + 12 * frame + edge) + int(falling)
+
+
+def paused_clock(after_edge, pause_ns, end_ns):
+    """The clock's PWL, held for pause_ns after the edge of that half-period count; later edges come late by the pause."""
+    points, index = [], 0
+    while True:
+        time = CLOCK_DELAY_NS + index * PERIOD_NS / 2 + (pause_ns if index > after_edge else 0)
+        if time > end_ns:
+            return pwl(points)
+        points.append((time, 1 - index % 2))
+        index += 1
+
+
 def pwl(points, start=0, vdd_name="vdd"):
     """A PWL of logic levels with 1 ns edges, from (time in ns, 0 or 1) steps."""
     text, level = [f"0n {{{start}*{vdd_name}}}"], start
@@ -39,7 +55,7 @@ def pwl(points, start=0, vdd_name="vdd"):
     return "pwl(" + " ".join(text) + ")"
 
 
-def deck(title, inputs, logic_inputs, stop_ns, measures, saves):
+def deck(title, inputs, logic_inputs, stop_ns, measures, saves, clock=None):
     """A whole-converter deck: analog blocks as transistors, sar_ctrl through d_cosim, kit cells between."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vinp, vinn = inputs
@@ -67,7 +83,7 @@ def deck(title, inputs, logic_inputs, stop_ns, measures, saves):
         "ribias vdda ibias 10meg",
         "",
         "* CLOCK AND CONTROL PINS",
-        f"vclk clk_s 0 pulse(0 {{vdd}} {CLOCK_DELAY_NS}n 1n 1n {PERIOD_NS / 2 - 1:.4f}n {PERIOD_NS:.4f}n)",
+        f"vclk clk_s 0 {clock or pulse_clock()}",
         "rclk clk_s clk_pad 50",
         "xclkbuf clk_pad clk vdd 0 clk_buffer",
     ]
@@ -85,8 +101,8 @@ def deck(title, inputs, logic_inputs, stop_ns, measures, saves):
         "* ANALOG",
         "xbuf smp_top smp_in pre_en lat dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 smp_top_n smp_in_n pre_en_o lat_o"
         " dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 vdd 0 sar_buffers",
-        "xana vinp vinn vref vcm ibias smp_top_n smp_in_n pre_en_o lat_o dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0"
-        " dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dec_p dec_n vdd vdda 0 rolsar_analog",
+        "xana vinp vinn vref vcm ibias clk smp_top_n smp_in_n pre_en_o lat_o dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0"
+        " dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 dec_p dec_n clk_lost vdd vdda 0 rolsar_analog",
         "",
         ".option method=gear",
         *measures,
@@ -135,9 +151,13 @@ def drive_gap_ns(values):
     return 1e9 * measure.break_before_make([values[name] for name in SWITCH_OFF], [values[name] for name in DRIVER_ON])
 
 
+def pulse_clock():
+    return f"pulse(0 {{vdd}} {CLOCK_DELAY_NS}n 1n 1n {PERIOD_NS / 2 - 1:.4f}n {PERIOD_NS:.4f}n)"
+
+
 OUTPUTS = ["test_cmp", "valid", *(f"dout{bit}" for bit in range(9, -1, -1)), *(f"dac{bit}" for bit in range(9, -1, -1)),
            "lat", "pre_en", "smp_in", "smp_top"]
-INPUTS = ["test_sdi", "test_shift", "test_en", "dec_n", "dec_p", "rst_n", "clk"]
+INPUTS = ["clk_lost", "test_sdi", "test_shift", "test_en", "dec_n", "dec_p", "rst_n", "clk"]
 
 
 def cosim_lines():

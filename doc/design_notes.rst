@@ -109,3 +109,26 @@ Thresholds of codes 256 and 768
 
 Offset with the shorter integration
    The pair now integrates for about 32 ns instead of about 40 ns, so the latch's offset is divided by a smaller gain. The 30-sample offset sigma at ff_hot moved from 1.14 mV to 1.16 mV (CI runs before and after), just above the 1.15 mV design target and under the 1.5 mV limit.
+
+Safe states
+-----------
+
+These notes come from the third round of work: the clock watch, the reference switches and the forced full-scale codes.
+
+clk_watch trip time at ss_cold
+   The first clk_watch tripped when a PMOS current comparator started to conduct, at vdd - |Vtp|, so the capacitor swing was 0.49 V at ss_cold and 0.29 V at ff_hot, and its narrow 0.3 um / 24 um sink moved from 15.8 to 26 nA over the corners. The trip time ran from 367 ns (ff_hot) to 1148 ns (ss_cold), over the 1 us limit. A long-L inverter that switches near 0.4 V at every corner, and a 1 um / 20 um sink (86 to 106 nA), give 438 to 451 ns.
+
+clk_watch reset switch leakage
+   The first reset switch was an sg13_lv PMOS of 0.3 um / 0.5 um, which leaked 615 pA at ff_hot against the 26 nA sink, a margin of 43. An sg13_hv PMOS and a sink four times stronger raise the margin to 917 at ff_hot.
+
+clk_watch release at ss_cold
+   With a 0.3 um / 0.45 um sg13_hv reset switch, clk_lost took 25 ns to fall after the clock returned at ss_cold, only 8 ns inside the shortest phase. The switch is now 1 um / 0.45 um, and release takes 11.7 ns.
+
+Sequencer reset at time zero in co-simulation
+   clk_lost is high at the operating point, because one of the watch's capacitors is always discharged at DC. The sequencer's asynchronous reset was then low from the start and never had a falling edge, and Verilator applies an asynchronous reset only on its edge or at a clock edge. In the first clock_stop deck the falling-edge flops kept their initial zeros, so the top plates were never reset to vcm and sat near 0.95 V, and Vce read 1.74 V at ss_cold. The logic model is now built with Verilator's --x-initial-edge, so the reset acts at time zero as the level-sensitive reset of the real flops would. The circuit is unchanged.
+
+Node differences in measures
+   ngspice cannot measure ``max v(a,b)``, and ``max par('v(a)-v(b)')`` fails in a deck with a .save list, because the node it creates is not saved. The clock_stop and testmode benches read the waveforms back instead and take the difference in measure.largest_difference, which has its own tests.
+
+Reverse Vbe with a forced full-scale code
+   With code 0 forced against vinp = 1.0 V and vinn = 0 V, the reverse base-emitter voltage reached 1.516 V at ff_hot, over the 1.5 V limit. After the decision the tail is off and the emitter drifts up behind the high top plate (1.25 V to 1.39 V of reverse bias by f2), and at f2 the bottom plates returned to the input while the top plates still floated, which kicked them apart by another 0.12 V. A test frame now closes top_switch at f2 and closes the input switches and releases the drivers only at f3, so the bottom plates move while the top plates are held at vcm. The reverse Vbe is now 1.390 V at ff_hot. Normal conversions are unchanged.

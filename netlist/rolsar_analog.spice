@@ -1,6 +1,6 @@
-.subckt rolsar_analog vinp vinn vref vcm ibias smp_top_n smp_in_n pre_en lat
+.subckt rolsar_analog vinp vinn vref vcm ibias clk smp_top_n smp_in_n pre_en lat
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+ dec_p dec_n vdd vdda vss
++ dec_p dec_n clk_lost vdd vdda vss
 
 * LEVEL SHIFTERS
 * smp_top and smp_in arrive inverted and are taken from out_b, so that the
@@ -10,12 +10,26 @@ xup_in smp_in_n smp_in_b smp_in vdd vdda vss up_shifter
 xup_pre pre_en pre_en_a pre_en_b vdd vdda vss up_shifter
 xup_lat lat lat_a lat_b vdd vdda vss up_shifter
 
+* SUPPLY DETECTOR
+* A fifth up_shifter with its input on vdd. Its leaker holds vdd_ok low while
+* vdd is absent, so the reference switches stay open.
+xup_ok vdd vdd_ok vdd_ok_b vdd vdda vss up_shifter
+
+* REFERENCE SWITCHES
+* One rail a side: a shared rail would join vinp to vinn through the drivers'
+* PMOS while vdd is absent.
+xref_p vref vref_p vdd_ok vss vref_switch
+xref_n vref vref_n vdd_ok vss vref_switch
+
+* CLOCK WATCH
+xwatch clk nbias clk_lost vdd vss clk_watch
+
 * DAC
 * Each cdac enables its drivers from smp_in_n and from input_tg's own gates,
 * so they turn on only after the input switches have opened. They turn off
 * from smp_in_n, about one level-shifter delay before the switches close.
-xdac_p top_p vinp vcm dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 smp_in_n smp_top smp_in smp_in_b vref vdd vdda vss cdac
-xdac_n top_n vinn vcm dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 smp_in_n smp_top smp_in smp_in_b vref vdd vdda vss cdac
+xdac_p top_p vinp vcm dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 smp_in_n smp_top smp_in smp_in_b vref_p vdd vdda vss cdac
+xdac_n top_n vinn vcm dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 smp_in_n smp_top smp_in smp_in_b vref_n vdd vdda vss cdac
 
 * COMPARATOR
 * The P top plate falls when the input lies above the trial threshold, so it
@@ -26,5 +40,7 @@ xbias ibias vcm nbias vcasc vdda vss bias
 * WIRE LOADS
 cw_top_p top_p vss 40f
 cw_top_n top_n vss 40f
+cw_vref_p vref_p vss 30f
+cw_vref_n vref_n vss 30f
 
 .ends rolsar_analog

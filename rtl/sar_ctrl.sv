@@ -3,6 +3,7 @@
 module sar_ctrl (
   input  logic       clk,
   input  logic       rst_n,
+  input  logic       clk_lost,
   input  logic       dec_p,
   input  logic       dec_n,
   input  logic       test_en,
@@ -28,6 +29,7 @@ module sar_ctrl (
   logic       fire_rise;
   logic       fire_fall;
   logic       test_frame;
+  logic       top_hold;    // top plates clamped from f2 of a test frame
   logic [9:0] test_code;
   logic [9:0] trial;
   logic       decision;
@@ -36,58 +38,69 @@ module sar_ctrl (
   assign trial     = MID >> (step - 4'd2);
   assign decision  = ~dec_p & dec_n;
 
-  // Both outputs combine one flop of each clock edge, and only one of the
-  // two inputs moves at any edge, so they cannot glitch.
-  assign smp_top = smp_in & ~sampled;
+  // Both outputs combine flops of both clock edges. Only one input moves at
+  // any edge, or the others hold the output low, so they cannot glitch.
+  assign smp_top = (smp_in | top_hold) & ~sampled;
   assign lat     = fire_rise ^ fire_fall;
+
+  // clk_lost resets the sequencer alone, so a parked clock keeps dout, the
+  // test register and test_cmp. Its reset state is tracking.
+  logic seq_rst_n;
+  assign seq_rst_n = rst_n & ~clk_lost;
 
   // RISING EDGES
   // Reset leaves the counter idle, so the first rising edge after reset is r0.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge seq_rst_n) begin
+    if (!seq_rst_n) begin
       step      <= IDLE;
       sampled   <= 1'b0;
       fire_rise <= 1'b0;
-      test_code <= MID;
     end else begin
       step    <= step_next;
       sampled <= (step_next == 4'd1);
 
       if (step_next >= 4'd2 && (!test_frame || step_next == 4'd2))
         fire_rise <= ~fire_rise;
-
-      if (test_shift)
-        test_code <= {test_code[8:0], test_sdi};
     end
   end
 
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      test_code <= MID;
+    else if (test_shift)
+      test_code <= {test_code[8:0], test_sdi};
+  end
+
   // FALLING EDGES
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(negedge clk or negedge seq_rst_n) begin
+    if (!seq_rst_n) begin
       smp_in     <= 1'b1;
       pre_en     <= 1'b0;
       fire_fall  <= 1'b0;
       dac        <= '0;
-      dout       <= '0;
       valid      <= 1'b0;
-      test_cmp   <= 1'b0;
       test_frame <= 1'b0;
+      top_hold   <= 1'b0;
     end else begin
       fire_fall <= fire_rise;
       valid     <= 1'b0;
 
+      // A forced code far from the input leaves up to 2 V across the top
+      // plates, so a test frame clamps them at f2 and lets the bottom plates
+      // go back to the input only at f3, once the top plates are held.
       if (step == 4'd1) begin
         smp_in     <= 1'b0;
         pre_en     <= 1'b1;
         test_frame <= test_en;
+        top_hold   <= 1'b0;
         dac        <= test_en ? test_code : MID;
       end else if (test_frame && step == 4'd2) begin
-        test_cmp <= decision;
-        smp_in   <= 1'b1;
         pre_en   <= 1'b0;
-        dac      <= '0;
+        top_hold <= 1'b1;
+      end else if (test_frame && step == 4'd3) begin
+        smp_in <= 1'b1;
+        dac    <= '0;
       end else if (!test_frame && step == LAST) begin
-        dout   <= {dac[9:1], decision};
         valid  <= 1'b1;
         smp_in <= 1'b1;
         pre_en <= 1'b0;
@@ -95,6 +108,20 @@ module sar_ctrl (
       end else if (!test_frame && step >= 4'd2 && step < LAST) begin
         dac <= (decision ? dac : dac & ~trial) | (trial >> 1);
       end
+    end
+  end
+
+  // RESULTS
+  // While clk_lost holds the sequencer idle neither condition is true, so
+  // these keep their values.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      dout     <= '0;
+      test_cmp <= 1'b0;
+    end else if (test_frame && step == 4'd2) begin
+      test_cmp <= decision;
+    end else if (!test_frame && step == LAST) begin
+      dout <= {dac[9:1], decision};
     end
   end
 

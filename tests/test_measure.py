@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -156,3 +157,72 @@ def test_gap_needs_edges():
         measure.break_before_make([], [12e-9])
     with pytest.raises(measure.MeasureError):
         measure.break_before_make([10e-9], [])
+
+
+# WAVEFORMS
+
+def write_raw(path, names, rows, points=None):
+    """A small ngspice binary rawfile; points may claim more rows than are stored."""
+    lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+             f"No. Points: {points or len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    data = "\n".join(lines).encode() + b"\nBinary:\n" + np.asarray(rows, dtype="<f8").tobytes()
+    path.write_bytes(data)
+    return path
+
+
+def test_raw_vectors_by_name(tmp_path):
+    raw = write_raw(tmp_path / "a.raw", ["time", "v(A)"], [[0.0, 1.0], [1e-9, 2.0]])
+    waves = measure.read_raw(raw)
+    assert list(waves["v(a)"]) == [1.0, 2.0]
+    assert waves["time"][1] == pytest.approx(1e-9)
+
+
+def test_raw_cut_short_fails(tmp_path):
+    raw = write_raw(tmp_path / "a.raw", ["time", "v(a)"], [[0.0, 1.0]], points=5)
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(raw)
+
+
+def test_raw_garbled_or_missing_fails(tmp_path):
+    garbled = tmp_path / "b.raw"
+    garbled.write_text("Title: nothing here\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(garbled)
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(tmp_path / "none.raw")
+
+
+def waves_of(**columns):
+    return {("time" if name == "time" else f"v({name})"): np.asarray(values, dtype=float)
+            for name, values in columns.items()}
+
+
+def test_largest_difference_known_answer():
+    # collector 1.4 V over an emitter at 0.3 V at the second point
+    waves = waves_of(time=[0, 1, 2], c=[1.0, 1.4, 1.1], e=[0.2, 0.3, 0.4])
+    assert measure.largest_difference(waves, [("c", "e")]) == pytest.approx(1.1)
+    assert measure.largest_difference(waves, [("e", "c")]) == pytest.approx(-0.7)
+
+
+def test_largest_difference_worst_pair_in_either_order():
+    waves = waves_of(time=[0, 1], p=[1.0, 1.2], n=[1.5, 0.9], e=[0.2, 0.2])
+    assert measure.largest_difference(waves, [("p", "e"), ("n", "e")]) == pytest.approx(1.3)
+    assert measure.largest_difference(waves, [("n", "e"), ("p", "e")]) == pytest.approx(1.3)
+
+
+def test_largest_difference_window():
+    waves = waves_of(time=[0, 1, 2], c=[3.0, 1.0, 1.2], e=[0.0, 0.0, 0.0])
+    assert measure.largest_difference(waves, [("c", "e")], start_s=1) == pytest.approx(1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_difference(waves, [("c", "e")], start_s=5)
+
+
+def test_largest_difference_missing_or_bad_input_fails():
+    waves = waves_of(time=[0, 1], c=[1.0, float("nan")], e=[0.0, 0.0])
+    with pytest.raises(measure.MeasureError):
+        measure.largest_difference(waves, [("c", "e")])
+    with pytest.raises(measure.MeasureError):
+        measure.largest_difference(waves, [("c", "missing")])
+    with pytest.raises(measure.MeasureError):
+        measure.largest_difference(waves, [])

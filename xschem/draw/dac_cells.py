@@ -99,6 +99,21 @@ def drive_enable(path):
     s.write(path, SCRIPT)
 
 
+def vref_switch(path):
+    s = Sch()
+    ports(s, [("io", "vref"), ("io", "rail"), ("in", "on"), ("io", "vss")])
+    s.mos("nh", 200, 100, "M1", "rail", "on", "vref", "vss", "320u", "0.45u", ng=16,
+          note="320u/0.45u in 16 fingers: 6.5 ohm at 1.0 V at ss_cold and 7.0 ohm at ff_hot,\n"
+               "small beside the MSB driver's 120 ohm. Off, it leaks about 15 nA at 125 C")
+    s.cmim(600, 100, "C1", "on", "vss", "26u", "26u",
+           note="1 pF: a driver step kicks the gate through the switch's own\n"
+                "capacitance, and the up_shifter pulls it back only slowly.\n"
+                "Without it, 0.1 LSB settling at ss_cold takes 0.6 ns longer")
+    s.text(0, 200, "WIRE LOADS", 0.4)
+    s.wire_cap(200, 300, "cw_gate", "on", "vss", "10f", note="gate run across 16 fingers")
+    s.write(path, SCRIPT)
+
+
 def cap_array(path):
     s = Sch()
     bits = [f"b{i}" for i in range(9, -1, -1)] + ["bd"]
@@ -163,5 +178,5 @@ def up_shifter(path):
 
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else str(Path(__file__).resolve().parents[1])
-    for cell in ("top_switch", "input_tg", "bp_driver", "drive_enable", "cap_array", "up_shifter"):
+    for cell in ("top_switch", "input_tg", "bp_driver", "drive_enable", "vref_switch", "cap_array", "up_shifter"):
         globals()[cell](f"{out}/{cell}.sch")
