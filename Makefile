@@ -51,6 +51,7 @@ crossings: all
 	-for bench in decide noise vce driver shifter dac_units clk_watch power_up clock_stop; do \
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench; done > build/crossings.log 2>&1
 	-signoff sim benches/crossings.toml base_charge --corner tt_hot_slow_hbt --out build/crossings/base_charge >> build/crossings.log 2>&1
+	-signoff sim benches/crossings.toml testmode --corner tt_hot_slow_hbt,ff_hot_slow_passives --out build/crossings/testmode >> build/crossings.log 2>&1
 	grep -E '^[a-z_]+ [a-z_]+: ' build/crossings.log
 
 plot-clock: all

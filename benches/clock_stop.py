@@ -76,14 +76,7 @@ def stop_deck(phase, after_edge):
         f".meas tran t_lost when v(clk_lost)='vdd/2' rise=1 td={stop:.3f}n",
         f".meas tran t_stop param='{stop * 1e-9:.6e}'",
         ".save " + " ".join(f"v({probe})" for probe in PROBES) + " v(clk)",
-        ".control",
-        "set num_threads=1",
-        f"tran 0.5n {end:.1f}n 0 0.5u",
-        "write wave.raw",
-        "rusage time",
-        "quit",
-        ".endc",
-        ".end",
+        *wd.control_lines(f"tran 0.5n {end:.1f}n 0 0.5u"),
     ]
     return "\n".join(lines) + "\n"
 

@@ -31,14 +31,14 @@ def plot(folder, image_path):
         axes[1][column].plot(time, waves["v(xana.pre_en_a)"], lw=0.8, label="pre_en")
         axes[2][column].plot(time, residue, lw=0.8)
         axes[3][column].step(time, dac, where="post", lw=0.8)
-        axes[4][column].step(time, dout, where="post", lw=0.8, label="dout")
-        axes[4][column].plot(time, waves["v(valid)"] / vdd * 1023, lw=0.5, label="valid")
+        axes[4][column].step(time, dout, where="post", lw=1.2, label="dout")
+        axes[4][column].plot(time, waves["v(valid)"] / vdd * 300, lw=0.6, label="valid (scaled)")
         axes[0][column].set_title(f"clock stopped {phase}", fontsize=9)
         axes[4][column].set_xlabel("time (us)")
     for row, label in enumerate(("V", "V (vdda)", "residue (mV)", "DAC code", "code")):
         axes[row][0].set_ylabel(label)
     for row in (0, 1, 4):
-        axes[row][1].legend(loc="right", fontsize=7)
+        axes[row][0].legend(loc="upper left", fontsize=7)
     axes[2][0].set_ylim(-600, 600)
     axes[2][1].set_ylim(-600, 600)
     figure.suptitle("Clock stopped mid-conversion for 1.5 us and returning, tt (schematic)", fontsize=10)

@@ -14,7 +14,9 @@
 * preamplifier's npn13G2 otherwise: at ss_cold no operating point is found
 * with vdda up and every vdd node floating, pins that rise with vdda stall
 * it at ff_hot as vdda passes 0.6 V, and a 10 us vdd ramp stalls it at tt
-* where vdd_ok flips.
+* where vdd_ok flips. With 1 us steps it still stalled at two crossings
+* (fast and hot at low supply, slow and cold at vdda 3.63 V), so the step is
+* held to 0.2 us.
 vvdda vdda 0 pwl(0 0 10u {vdda})
 vvdd vdd 0 pwl(0 0 {t_vdd} 0 {t_vdd+100u} {vdd})
 
@@ -61,7 +63,7 @@ set vref_worst = 0
 set input_worst = 0
 
 foreach case balanced full_scale
-  tran 1u 1.2m 0 1u
+  tran 0.2u 1.2m 0 0.2u
 
   foreach name vref_ua vinp_ua vinn_ua vinp_v vinn_v vdd_absent_v ok_absent_v ok_up_v
     unlet $name

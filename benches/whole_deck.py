@@ -108,18 +108,16 @@ def deck(title, inputs, logic_inputs, stop_ns, measures, saves, clock=None):
         *measures,
         ".save " + " ".join(saves),
         "",
-        # ngspice -b simulates twice when a .control section is present, and
-        # -r disables .meas, so the deck runs interactively and quits itself.
-        ".control",
-        "set num_threads=1",
-        f"tran 1n {stop_ns:.3f}n",
-        "write wave.raw",
-        "rusage time",
-        "quit",
-        ".endc",
-        ".end",
+        *control_lines(f"tran 1n {stop_ns:.3f}n"),
     ]
     return "\n".join(lines) + "\n"
+
+
+def control_lines(analysis):
+    """The end of a deck: one analysis, the waveforms written, then quit."""
+    # ngspice -b simulates twice when a .control section is present, and -r
+    # disables .meas, so the decks run interactively and quit themselves.
+    return [".control", "set num_threads=1", analysis, "write wave.raw", "rusage time", "quit", ".endc", ".end"]
 
 
 # BREAK BEFORE MAKE

@@ -105,7 +105,7 @@ Offset search at its bracket edge
    The offset search halves +-8.192 mV nine times, and a sample beyond the bracket would have been reported at its edge. A search that ends at an edge now prints no figure and fails the run. A copy of the bench with a 20 mV input offset was run once at tt and failed as intended.
 
 Thresholds of codes 256 and 768
-   `make thresholds` ran inputs 0.25 LSB either side of the thresholds of codes 256 and 768 once, outside CI, at tt, ss_cold and ff_hot. All twelve converted to their own codes (255 and 256, 767 and 768). Before the settle timer was added, only code 512 had been run this close to a threshold.
+   `make thresholds` ran inputs 0.25 LSB either side of the thresholds of codes 256 and 768 outside CI, at tt, ss_cold and ff_hot, once after the settle timer and again after the safe-state blocks. All twelve converted to their own codes (255 and 256, 767 and 768) both times. Before the settle timer was added, only code 512 had been run this close to a threshold.
 
 Offset with the shorter integration
    The pair now integrates for about 32 ns instead of about 40 ns, so the latch's offset is divided by a smaller gain. The 30-sample offset sigma at ff_hot moved from 1.14 mV to 1.16 mV (CI runs before and after), just above the 1.15 mV design target and under the 1.5 mV limit.
@@ -132,3 +132,18 @@ Node differences in measures
 
 Reverse Vbe with a forced full-scale code
    With code 0 forced against vinp = 1.0 V and vinn = 0 V, the reverse base-emitter voltage reached 1.516 V at ff_hot, over the 1.5 V limit. After the decision the tail is off and the emitter drifts up behind the high top plate (1.25 V to 1.39 V of reverse bias by f2), and at f2 the bottom plates returned to the input while the top plates still floated, which kicked them apart by another 0.12 V. A test frame now closes top_switch at f2 and closes the input switches and releases the drivers only at f3, so the bottom plates move while the top plates are held at vcm. The reverse Vbe is now 1.390 V at ff_hot. Normal conversions are unchanged.
+
+vref_switch gate kicked by the drivers
+   A driver step couples into the gate of the 320 um vref_switch through its own capacitance, and the up_shifter that drives vdd_ok pulls the gate back only slowly. The MSB's 0.1 LSB settling at ss_cold went from 7.31 ns without the switch to 8.20 ns, where an ideal 6.5 ohm resistor gives 7.44 ns. A 1 pF cap_cmim from the gate to vss inside the cell holds it, and the settling is 7.62 ns.
+
+Input current with vdd absent
+   With the reference switches open, vref carries at most 15 nA, but an input still draws 0.60 uA at ff_hot with a full-scale input (vinp at 1.0 V). Almost all of it is subthreshold leakage of the eleven sg13_lv NMOS pull-downs of the P side's drivers, whose gates sit at 0 V, with 1.0 V across them. It meets the 1 uA row, with little margin. The same leakage flows while the converter tracks, through the 1 kohm source and input_tg, which by estimate moves a full-scale sample by about 0.4 LSB at ff_hot. This was not simulated on its own, and the code-centred inputs of the converter bench still convert exactly at ff_hot.
+
+power_up bench convergence
+   The full-scale case first stalled when vdd rose, because the bench held every sar_ctrl output low, which opened top_switch and input_tg and forced code 0 onto a full-scale input (top plates at 0.54 V and 2.46 V). smp_top and smp_in now come from a tie-high cell on vdd, as sar_ctrl's reset state gives them. At ss_cold no operating point was found with vdda up and every vdd node floating, and at ff_hot the transient stalled while the pins rose with vdda. vdda now ramps from 0 V over 10 us, then the pins from 10 to 20 us, and vdd rises over 100 us. These are bench changes only.
+
+power_up bench at the crossings
+   At ff_hot_low_supply and ss_cold_split the power_up bench stopped with "timestep too small" in the preamplifier's npn13G2, at the vdda ramp and where vdd rises. Holding the time step to 0.2 us (from 1 us) lets it converge at every corner and crossing, and the figures at the sign-off corners did not move.
+
+Full-scale codes at 125 C with the slow HBT
+   At the tt_hot_slow_hbt crossing the centres of codes 12 and 1012 converted to 13 and 1011. This meets the 1 LSB of the DC row with no margin, and it is the direction of both the base charge and the drivers' NMOS leakage. doc/crossings.rst keeps the figures.

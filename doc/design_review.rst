@@ -75,23 +75,23 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - S1
      - high
      - A clock that stops after f5 leaves pre_en high and the tail on while the top plates float. The emitter falls within about 1 ms and Vce reaches about 1.7 V.
-     - A clock-loss detector that forces the reset state within microseconds. Not built yet.
-     - clock_stop bench and its row clock_stop_vce, with the clock stopped in either phase for 3 ms. The case holds: stopped low, Vce reaches 1.53 V at tt and 1.68 V at ss_cold. The row stays in signoff/pending until the detector is built.
+     - clk_watch raises clk_lost after about 440 ns in either phase, and clk_lost resets sar_ctrl's sequencer to tracking.
+     - clock_stop bench and its row clock_stop_vce, with the clock source stopped in either phase for 3 ms and every block on the path to the preamplifier as transistors. See C2.
    * - S2
      - high
      - Test mode at 125 C with a forced code far from the input (code 0, vinp = 1 V, vinn = 0) forward-biases a base-collector junction, so the decision can be wrong, and reverse-biases the other base-emitter junction by 1.5 V.
-     - None yet. The decision did not go wrong where it was run: a test-mode deck at ff_hot (125 C) gave test_cmp 1 in both frames for code 0 with vinp = 1.0 V and vinn = 0 V, and 0 for code 1023 with the inputs swapped. The vce bench's forced code 0 at full scale gives 1.40 V reverse Vbe at ff_hot, inside 1.5 V because the array returns to tracking at f2.
-     - The ff_hot deck was run once outside CI. 125 C with the slow HBT is not run, and codes 0 and 1023 are not rows yet. Listed in signoff/pending.
+     - The decisions were right at every corner, but the reverse Vbe reached 1.516 V at ff_hot. A test frame now closes top_switch at f2, and closes the input switches and releases the drivers only at f3, so the top plates are held while the bottom plates move. This acts in test frames alone.
+     - testmode bench, rows test_mode_full_scale and vbe_reverse_full_scale at every corner (extra frames of the code-256 and code-768 decks). 125 C with the slow HBT is one of the crossings (doc/crossings.rst).
    * - S3
      - medium
      - With vdd absent the sg13_lv PMOS of each bottom-plate driver sees 0 V on its gate, so vref reaches the bottom plates and the inputs, and its source-to-well junction feeds the dead vdd rail.
-     - vref enters the drivers through an sg13_hv switch that the leakers hold open while vdd is absent. Not built yet. The vref PMOS well was moved to vref, which removes the path into the vdd rail.
-     - power_up bench (vdda 1 ms ahead of vdd) with the rows power_up_vref and power_up_input, 1 uA each. The case holds: 877 uA from vref and 438 uA into an input at tt. Both rows stay in signoff/pending until the switch is built.
+     - vref reaches each side's drivers through its own sg13_hv vref_switch, gated by vdd_ok, which a fifth up_shifter's leaker holds low while vdd is absent. The vref PMOS well sits on the rail.
+     - power_up bench (vdda ahead of vdd, balanced and full-scale inputs) with the rows power_up_vref and power_up_input. See C1.
 
-Review of the first cut
------------------------
+Review of the first cut and of the safe states
+----------------------------------------------
 
-The first cut was read as a designer reads it: leaf netlists, the levels above them, the benches, sar_ctrl, the waveforms of two conversions and the sign-off table of a clean-clone CI run. Five more faults were shown with a failing case.
+The first cut was read as a designer reads it: leaf netlists, the levels above them, the benches, sar_ctrl, the waveforms of two conversions and the sign-off table of a clean-clone CI run. Five faults were shown with a failing case (D1 to D5). The plan then changed for a stopped clock, an absent vdd and forced codes far from the input, and a reviewer who had no part in it read the changed plan and the built netlists, and showed five more (C1 to C5).
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,28 @@ The first cut was read as a designer reads it: leaf netlists, the levels above t
      - The noise bench copied the latch input-pair sizes into a replica.
      - The noise bench uses a second instance of the latch cell, held in its integration phase.
      - noise row.
+   * - C1
+     - high
+     - With vdd absent, one vref rail shared by both sides joins vinp to vinn through the drivers' PMOS and the closed input_tg, about 0.43 mA at vinp = 1.0 V, vinn = 0 V. A power-up bench with both inputs at 0.5 V misses it.
+     - One vref_switch and one rail a side.
+     - power_up bench with a full-scale differential input beside the balanced one, rows power_up_vref and power_up_input at every corner.
+   * - C2
+     - high
+     - A clock parked high is not safe either. The top plates float after r1 and the emitter keep-alive sink draws base current from them, so Vce passes 1.5 V after about 16 to 31 ms. A watch of the low phase alone misses it.
+     - clk_watch has a capacitor for each phase and trips in either.
+     - clock_stop bench, both phases, every corner (clock_stop_vce), and the clk_watch bench (trip time in each phase).
+   * - C3
+     - medium
+     - A stop shorter than the trip leaves the tail on, and a long trip time lets a conversion drift by many LSB with valid set.
+     - Trip after 0.2 to 1 us, and the datasheet requires a continuous 12 MHz clock during a conversion.
+     - clk_watch bench, rows clk_watch_trip_min and clk_watch_trip_max at every corner, and clk_watch_running (no trip at 12 MHz with 40% and 60% duty).
+   * - C4
+     - medium
+     - clk_lost used as rst_n would clear dout, test_cmp and the test register, so a tester that parks the clock after loading a code would then compare at 512.
+     - clk_lost resets the sequencer alone. dout, test_cmp and the test register stay on rst_n.
+     - clock_return deck (the first conversion after the return, row clock_return at tt). The logic bench and the reset test, which check that the registers survive a clk_lost pulse, are not built yet and stand in signoff/pending.
+   * - C5
+     - medium
+     - Six whole-converter clock_stop decks and six forced-code decks would add about 54 CPU-minutes to CI.
+     - The stopped-clock rows run on the clock path alone, the return of the clock is one deck a phase at tt, and codes 0 and 1023 are extra frames of the existing test-mode decks.
+     - CI wall time in the README.

@@ -1,26 +1,15 @@
 import sys
 from pathlib import Path
 
-from sheet_writer import Sch
+from sheet_writer import Sch, port_column, wire_loads
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else str(Path(__file__).resolve().parents[1])
 SCRIPT = Path(__file__).name
 
 
-def ports(s, table, x=-500, y=-700):
-    for i, (net, kind) in enumerate(table):
-        s.port(kind, net, x, y + 40 * i)
-
-
-def wiring(s, table, x, y):
-    s.text(x - 100, y - 100, "WIRING ESTIMATES", 0.4)
-    for i, (name, net, value) in enumerate(table):
-        s.wire_cap(x + 120 * i, y, name, net, "vss", value)
-
-
 def clk_watch():
     s = Sch()
-    ports(s, [("clk", "in"), ("nbias", "in"), ("clk_lost", "out"), ("vdd", "io"), ("vss", "io")])
+    port_column(s, [("clk", "in"), ("nbias", "in"), ("clk_lost", "out"), ("vdd", "io"), ("vss", "io")], y=-700)
 
     s.text(-100, -800, "CLOCK INVERTER", 0.4)
     s.mos("pl", 0, -700, "MIP", "clk_b", "clk", "vdd", "vdd", "0.3u", "0.13u", note="0.3u/0.13u, one switch gate of load")
@@ -55,7 +44,7 @@ def clk_watch():
     s.mos("nl", 0, 550, "MON1", "clk_lost", "ok_h", "nand_mid", "vss", "0.6u", "0.13u", note="0.6u/0.13u series pair")
     s.mos("nl", 600, 550, "MON2", "nand_mid", "ok_l", "vss", "vss", "0.6u", "0.13u", note="as MON1")
 
-    wiring(s, [("cw_clk_b", "clk_b", "2f"), ("cw_cap_h", "cap_h", "2f"), ("cw_cap_l", "cap_l", "2f"),
+    wire_loads(s, [("cw_clk_b", "clk_b", "2f"), ("cw_cap_h", "cap_h", "2f"), ("cw_cap_l", "cap_l", "2f"),
                ("cw_trip_h", "trip_h", "2f"), ("cw_trip_l", "trip_l", "2f"), ("cw_ok_h", "ok_h", "2f"),
                ("cw_ok_l", "ok_l", "2f"), ("cw_clk_lost", "clk_lost", "5f")], 0, 800)
     s.write(f"{OUT}/clk_watch.sch", SCRIPT)

@@ -1,26 +1,15 @@
 import sys
 from pathlib import Path
 
-from sheet_writer import Sch
+from sheet_writer import Sch, port_column, wire_loads
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else str(Path(__file__).resolve().parents[1])
 SCRIPT = Path(__file__).name
 
 
-def ports(s, table, x=-500, y=-1000):
-    for i, (net, kind) in enumerate(table):
-        s.port(kind, net, x, y + 40 * i)
-
-
-def wiring(s, table, x, y):
-    s.text(x - 100, y - 100, "WIRING ESTIMATES", 0.4)
-    for i, (name, net, value) in enumerate(table):
-        s.wire_cap(x + 120 * i, y, name, net, "vss", value)
-
-
 def preamp():
     s = Sch()
-    ports(s, [("inp", "in"), ("inn", "in"), ("pre_en", "in"), ("pre_en_b", "in"), ("done", "in"),
+    port_column(s, [("inp", "in"), ("inn", "in"), ("pre_en", "in"), ("pre_en_b", "in"), ("done", "in"),
               ("outp", "out"), ("outn", "out"), ("nbias", "in"), ("vcasc", "in"), ("vdda", "io"), ("vss", "io")])
 
     s.text(-100, -1100, "INPUT PAIR", 0.4)
@@ -68,7 +57,7 @@ def preamp():
     s.mos("ph", 1500, 900, "MRBP", "run_b", "run", "vdda", "vdda", "1u", "0.45u", note="P 1u, N 0.5u: run_b inverter")
     s.mos("nh", 1500, 1000, "MRBN", "run_b", "run", "vss", "vss", "0.5u", "0.45u")
 
-    wiring(s, [("cw_emit", "emit", "20f"), ("cw_colp", "colp", "15f"), ("cw_coln", "coln", "15f"),
+    wire_loads(s, [("cw_emit", "emit", "20f"), ("cw_colp", "colp", "15f"), ("cw_coln", "coln", "15f"),
                ("cw_outp", "outp", "10f"), ("cw_outn", "outn", "10f"), ("cw_tail", "tail", "5f"),
                ("cw_ramp", "ramp", "3f"), ("cw_run", "run", "5f")], 0, 1400)
     s.write(f"{OUT}/preamp.sch", SCRIPT)
@@ -76,7 +65,7 @@ def preamp():
 
 def latch():
     s = Sch()
-    ports(s, [("inp", "in"), ("inn", "in"), ("lat", "in"), ("outp", "out"), ("outn", "out"), ("done", "out"),
+    port_column(s, [("inp", "in"), ("inn", "in"), ("lat", "in"), ("outp", "out"), ("outn", "out"), ("done", "out"),
               ("nbias", "in"), ("vdda", "io"), ("vss", "io")], y=-700)
 
     s.text(-100, -800, "RESET", 0.4)
@@ -116,14 +105,14 @@ def latch():
     s.mos("nh", 0, 530, "MDN1", "done", "outp", "dmid", "vss", "1u", "0.45u", note="as MDP1")
     s.mos("nh", 0, 630, "MDN2", "dmid", "outn", "vss", "vss", "1u", "0.45u", note="as MDP1")
 
-    wiring(s, [("cw_regp", "regp", "3f"), ("cw_regn", "regn", "3f"), ("cw_xp", "xp", "3f"), ("cw_xn", "xn", "3f"),
+    wire_loads(s, [("cw_regp", "regp", "3f"), ("cw_regn", "regn", "3f"), ("cw_xp", "xp", "3f"), ("cw_xn", "xn", "3f"),
                ("cw_outp", "outp", "10f"), ("cw_outn", "outn", "10f"), ("cw_done", "done", "10f")], 0, 850)
     s.write(f"{OUT}/latch.sch", SCRIPT)
 
 
 def down_shifter():
     s = Sch()
-    ports(s, [("inp", "in"), ("inn", "in"), ("outp", "out"), ("outn", "out"), ("vdd", "io"), ("vdda", "io"), ("vss", "io")],
+    port_column(s, [("inp", "in"), ("inn", "in"), ("outp", "out"), ("outn", "out"), ("vdd", "io"), ("vdda", "io"), ("vss", "io")],
           y=-500)
 
     s.text(-100, -600, "LEVEL SHIFT", 0.4)
@@ -138,13 +127,13 @@ def down_shifter():
     s.mos("pl", 600, -90, "MONP", "outn", "hn", "vdd", "vdd", "0.6u", "0.13u", note="as MOPP")
     s.mos("nl", 600, 10, "MONN", "outn", "hn", "vss", "vss", "0.3u", "0.13u", note="as MOPN")
 
-    wiring(s, [("cw_hp", "hp", "3f"), ("cw_hn", "hn", "3f"), ("cw_outp", "outp", "10f"), ("cw_outn", "outn", "10f")], 0, 250)
+    wire_loads(s, [("cw_hp", "hp", "3f"), ("cw_hn", "hn", "3f"), ("cw_outp", "outp", "10f"), ("cw_outn", "outn", "10f")], 0, 250)
     s.write(f"{OUT}/down_shifter.sch", SCRIPT)
 
 
 def bias():
     s = Sch()
-    ports(s, [("ibias", "in"), ("vcm", "in"), ("nbias", "out"), ("vcasc", "out"), ("vdda", "io"), ("vss", "io")], y=-500)
+    port_column(s, [("ibias", "in"), ("vcm", "in"), ("nbias", "out"), ("vcasc", "out"), ("vdda", "io"), ("vss", "io")], y=-500)
 
     s.text(-100, -600, "REFERENCE", 0.4)
     s.mos("nh", 0, -460, "MREF", "ibias", "ibias", "vss", "vss", "2u", "2u", m=5, note="2u/2u x 5 sinks ibias,\n2 uA a unit")
@@ -159,7 +148,7 @@ def bias():
     s.rppd(520, 60, "RSH", "shift", "vcm", "1e-6", "95.6e-6", 5, note="150 k, 0.3 V at 2 uA, so\nvcasc follows vcm")
     s.cmim(900, -220, "CC", "vcasc", "vss", "10e-6", "10e-6", note="150 fF")
 
-    wiring(s, [("cw_nbias", "nbias", "30f"), ("cw_vcasc", "vcasc", "20f")], 0, 280)
+    wire_loads(s, [("cw_nbias", "nbias", "30f"), ("cw_vcasc", "vcasc", "20f")], 0, 280)
     s.write(f"{OUT}/bias.sch", SCRIPT)
 
 
