@@ -6,9 +6,9 @@ LEAVES := cap_array bp_driver drive_enable vref_switch input_tg top_switch pream
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics clean test convert plot plot-clock thresholds crossings
+.PHONY: all netlists schematics clean test convert plot plot-clock plot-layout thresholds crossings
 
-all: netlists cosim
+all: netlists cosim layout build/layout/comparator_core.spice build/layout/comparator_core.pex.spice
 
 # NETLISTS
 # xschem wants a private .xschem folder, and runs started together can drop
@@ -27,6 +27,24 @@ schematics:
 
 clean:
 	rm -rf build
+
+# LAYOUT SCHEMATIC
+# The drawn core's schematic for LVS and simulation: the three leaf netlists
+# as real subcircuits, then the level above them.
+CORE_LEAVES := preamp latch down_shifter
+
+build/layout/comparator_core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) netlist/comparator_core.spice
+	@mkdir -p build/layout
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(CORE_LEAVES:%=build/xschem/%.spice) > $@
+	cat netlist/comparator_core.spice >> $@
+
+# The extraction that the benches simulate: signoff's own, with selft=0 put
+# back on every npn13G2 as the schematic has it. The kit's default self-heating
+# stalls the operating point at -40 C in the dummies, which carry no current.
+build/layout/comparator_core.pex.spice: layout build/layout/comparator_core.spice
+	signoff extract layout/extract.toml > build/layout/extract.log 2>&1
+	sed -E 's/^(X[^ ]+ .* npn13g2 nx=1)$$/\1 selft=0/' build/extracted/comparator_core.spice > $@
+	@test "$$(grep -c 'npn13g2 nx=1 selft=0$$' $@)" = "$$(grep -ci ' npn13g2 ' $@)"
 
 # CHECKS
 test: all
@@ -54,6 +72,9 @@ crossings: all
 	-signoff sim benches/crossings.toml testmode --corner tt_hot_slow_hbt,ff_hot_slow_passives --out build/crossings/testmode >> build/crossings.log 2>&1
 	grep -E '^[a-z_]+ [a-z_]+: ' build/crossings.log
 
+plot-layout: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/comparator_core.gds doc/plots/comparator_core.png
+
 plot-clock: all
 	-signoff sim signoff/rolsar.toml clock_return --corner tt --out build/plot-clock > build/plot-clock.log 2>&1
 	cd benches && python3 plot_clock_return.py ../build/plot-clock ../doc/plots/clock_return_tt.png
@@ -77,3 +98,16 @@ build/cosim/sar_cosim.so: $(COSIM_RTL)
 	cd build/cosim && ngspice vlnggen -- --x-initial-edge --top-module sar_cosim $(COSIM_RTL:%=$(CURDIR)/%) \
 	  </dev/null >vlnggen.log 2>&1
 	mv build/cosim/.so $@
+
+# LAYOUT
+# The top cell reads the sub-cells' .mag files, so the scripts run in this order.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+
+layout:
+	@mkdir -p build/layout
+	$(MAGIC) layout/preamp.tcl </dev/null >build/layout/preamp.log 2>&1
+	$(MAGIC) layout/latch.tcl </dev/null >build/layout/latch.log 2>&1
+	$(MAGIC) layout/comparator_core.tcl </dev/null >build/layout/comparator_core.log 2>&1
+	@test -s build/layout/comparator_core.mag && test -s build/layout/comparator_core.gds

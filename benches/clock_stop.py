@@ -23,7 +23,7 @@ def stop_deck(phase, after_edge):
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{wd.STDCELLS}"',
-        *(f'.include "{wd.ROOT / "netlist" / name}.spice"' for name in ("comparator_core", "sar_buffers")),
+        f'.include "{wd.ROOT / "netlist" / "sar_buffers"}.spice"',
         "",
         "* SUPPLIES AND BIAS",
         "vvdda vdda 0 {vdda}",

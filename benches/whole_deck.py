@@ -64,7 +64,7 @@ def deck(title, inputs, logic_inputs, stop_ns, measures, saves, clock=None):
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{STDCELLS}"',
-        *(f'.include "{ROOT / "netlist" / name}.spice"' for name in ("comparator_core", "cdac", "rolsar_analog", "sar_buffers")),
+        *(f'.include "{ROOT / "netlist" / name}.spice"' for name in ("cdac", "rolsar_analog", "sar_buffers")),
         "",
         "* SUPPLIES",
         "vvdda vdda 0 {vdda}",

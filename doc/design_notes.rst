@@ -147,3 +147,38 @@ power_up bench at the crossings
 
 Full-scale codes at 125 C with the slow HBT
    At the tt_hot_slow_hbt crossing the centres of codes 12 and 1012 converted to 13 and 1011. This meets the 1 LSB of the DC row with no margin, and it is the direction of both the base charge and the drivers' NMOS leakage. doc/crossings.rst keeps the figures.
+
+Layout of the comparator core
+-----------------------------
+
+These notes come from drawing preamp, latch and down_shifter in Magic (layout/*.tcl). Each cell was checked on its own against the kit's KLayout deck and signoff's LVS before the core was assembled.
+
+Cell named by its path
+   Saving the npn array as ``save $out/npn_array`` made the GDS cell name the whole path. The script now changes into the output folder and saves by name.
+
+rppd without its bends
+   Magic's rppd generator ignored b = 3 and drew one straight 96 um bar. The kit's PCell, run in KLayout batch mode (layout/rppd_pcell.py) and read into Magic read-only, gives the four-segment resistor with its EXTBlock, so the GDS needs no fix-up.
+
+Outputs shorted to the supplies
+   The first LVS of the preamp found outp, outn, vdda and vss joined. Diffusion stubs on Metal4 from the NMOS row and the PMOS row overlapped where the rows shared x, and so did Metal4 landing pads. The PMOS row now starts clear of the NMOS row, and each drop moves sideways on Metal5 until its landing is free.
+
+Capacitor top plates open
+   A 0.42 um TopVia1 area was too small for Magic to place a cut, so no TopVia1 reached the GDS and CLP, CLN and CR were open. A 0.9 um area gives the cut.
+
+Minimum metal area and notches
+   The first preamp had 29 Metal2 and 56 Metal3 minimum-area errors at the 0.2 x 0.42 um via pads and at unused gate contacts, and 64 Metal1 notch errors where a 0.30 um base stub met a 0.34 um via pad. The pads were widened away from the gates, each unused gate contact got a small Metal2 patch, and the base stubs are as wide as the pads.
+
+Collector coupling in the npn array
+   The first extraction had 95 fF between colp and coln. Spreading the collector and base lines and reordering the tracks cut it to 38 fF. The array's seven row boundaries paired coln with inp four times and colp with inn three times, and one extra colp line in the bottom dummy row balances the two.
+
+Latch-up spacing in the latch
+   The latch's only substrate tie ran along its bottom edge, so its NMOS inverter row, about 24 um up, was more than 20 um from a tie (LU.b, three errors). Tie bars up both sides, with Metal1 running 0.05 um past their end contacts (M1.c1), clear it.
+
+Well tie too close to the well's end
+   The down_shifter's vdd well tie ran within 0.2 um of the well's ends, where 0.24 um is needed (NW.e). The tie was shortened.
+
+Thick-oxide marker hint lost
+   Magic 8.3.629 saves a MASKHINTS_THKOX property as an empty string in the .mag, and signoff rebuilds the GDS from the .mag, so a drawn marker hint is lost. The scripts let the marker grow from the sg13_hv diffusions instead, and keep the sg13_lv devices of the down_shifter at least 1.7 um from it.
+
+Unequal wiring on the latch's two sides
+   The common-centroid input pair first left regp with 15.7 fF of wiring and regn with 13.9 fF, because the stacked tracks put xn, src and vdda beside only one net of each pair. Mirrored track spans and a reordered stack give 15.7 and 15.3 fF.

@@ -57,9 +57,6 @@ def preamp():
     s.mos("ph", 1500, 900, "MRBP", "run_b", "run", "vdda", "vdda", "1u", "0.45u", note="P 1u, N 0.5u: run_b inverter")
     s.mos("nh", 1500, 1000, "MRBN", "run_b", "run", "vss", "vss", "0.5u", "0.45u")
 
-    wire_loads(s, [("cw_emit", "emit", "20f"), ("cw_colp", "colp", "15f"), ("cw_coln", "coln", "15f"),
-               ("cw_outp", "outp", "10f"), ("cw_outn", "outn", "10f"), ("cw_tail", "tail", "5f"),
-               ("cw_ramp", "ramp", "3f"), ("cw_run", "run", "5f")], 0, 1400)
     s.write(f"{OUT}/preamp.sch", SCRIPT)
 
 
@@ -105,8 +102,6 @@ def latch():
     s.mos("nh", 0, 530, "MDN1", "done", "outp", "dmid", "vss", "1u", "0.45u", note="as MDP1")
     s.mos("nh", 0, 630, "MDN2", "dmid", "outn", "vss", "vss", "1u", "0.45u", note="as MDP1")
 
-    wire_loads(s, [("cw_regp", "regp", "3f"), ("cw_regn", "regn", "3f"), ("cw_xp", "xp", "3f"), ("cw_xn", "xn", "3f"),
-               ("cw_outp", "outp", "10f"), ("cw_outn", "outn", "10f"), ("cw_done", "done", "10f")], 0, 850)
     s.write(f"{OUT}/latch.sch", SCRIPT)
 
 
@@ -127,7 +122,6 @@ def down_shifter():
     s.mos("pl", 600, -90, "MONP", "outn", "hn", "vdd", "vdd", "0.6u", "0.13u", note="as MOPP")
     s.mos("nl", 600, 10, "MONN", "outn", "hn", "vss", "vss", "0.3u", "0.13u", note="as MOPN")
 
-    wire_loads(s, [("cw_hp", "hp", "3f"), ("cw_hn", "hn", "3f"), ("cw_outp", "outp", "10f"), ("cw_outn", "outn", "10f")], 0, 250)
     s.write(f"{OUT}/down_shifter.sch", SCRIPT)
 
 
