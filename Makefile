@@ -6,7 +6,7 @@ LEAVES := cap_array bp_driver drive_enable vref_switch input_tg top_switch pream
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics clean test convert plot plot-clock plot-layout thresholds crossings
+.PHONY: all netlists schematics clean test convert plot plot-clock plot-layout thresholds crossings tester
 
 all: netlists cosim layout build/layout/comparator_core.spice build/layout/comparator_core.pex.spice
 
@@ -71,6 +71,11 @@ crossings: all
 	-signoff sim benches/crossings.toml base_charge --corner tt_hot_slow_hbt --out build/crossings/base_charge >> build/crossings.log 2>&1
 	-signoff sim benches/crossings.toml testmode --corner tt_hot_slow_hbt,ff_hot_slow_passives --out build/crossings/testmode >> build/crossings.log 2>&1
 	grep -E '^[a-z_]+ [a-z_]+: ' build/crossings.log
+
+# Outside CI: the tester's forced-code thresholds on transistors at tt.
+tester: all
+	-signoff sim tester/transistors.toml tester_thresholds --corner tt --out build/tester > build/tester.log 2>&1
+	grep -E '^tester_thresholds ' build/tester.log | tr ',' '\n'
 
 plot-layout: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/comparator_core.gds doc/plots/comparator_core.png

@@ -8,8 +8,16 @@ import whole_deck as wd
 PAUSE_NS = 3.0e6
 STOPS = {"low": wd.edge_index(0, 5, falling=True), "high": wd.edge_index(0, 5)}
 RESIDUE_V = 2e-3
-COLLECTORS = [("xcore.xpreamp.colp", "xcore.xpreamp.emit"), ("xcore.xpreamp.coln", "xcore.xpreamp.emit")]
-PROBES = ["clk_lost", "top_p", "top_n", "xcore.xpreamp.colp", "xcore.xpreamp.coln", "xcore.xpreamp.emit", "pre_en_a", "lat_a"]
+PREAMP_NETS = ("xpreamp.colp", "xpreamp.coln", "xpreamp.emit")
+
+
+def collectors():
+    colp, coln, emit = (f"xcore.{wd.core_net(net)}" for net in PREAMP_NETS)
+    return [(colp, emit), (coln, emit)]
+
+
+def probes():
+    return ["clk_lost", "top_p", "top_n", "pre_en_a", "lat_a"] + [f"xcore.{wd.core_net(net)}" for net in PREAMP_NETS]
 
 
 def stop_deck(phase, after_edge):
@@ -75,7 +83,7 @@ def stop_deck(phase, after_edge):
         ".option method=gear reltol=1e-4",
         f".meas tran t_lost when v(clk_lost)='vdd/2' rise=1 td={stop:.3f}n",
         f".meas tran t_stop param='{stop * 1e-9:.6e}'",
-        ".save " + " ".join(f"v({probe})" for probe in PROBES) + " v(clk)",
+        ".save " + " ".join(f"v({probe})" for probe in probes()) + " v(clk)",
         *wd.control_lines(f"tran 0.5n {end:.1f}n 0 0.5u"),
     ]
     return "\n".join(lines) + "\n"
@@ -89,7 +97,7 @@ def main():
     for phase, found in values.items():
         try:
             waves = measure.read_raw(folder / phase / "wave.raw")
-            vces[phase] = measure.largest_difference(waves, COLLECTORS, found["t_stop"])
+            vces[phase] = measure.largest_difference(waves, collectors(), found["t_stop"])
         except measure.MeasureError as error:
             failed.append(f"{phase}: {error}")
     if failed:

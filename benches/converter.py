@@ -5,6 +5,9 @@ from pathlib import Path
 import measure
 import whole_deck as wd
 
+sys.path.insert(0, str(wd.ROOT))
+from model import equations, parameters  # noqa: E402
+
 VREF = 1.0
 INPUT_CM = 0.5
 MAIN_CODES = (12, 150, 290, 430, 594, 734, 874, 1012)
@@ -45,7 +48,7 @@ def conversion_deck(title, vdiff):
                                                       "v(xana.smp_top)", "v(xana.smp_in)"]
     saves += [f"v(dac{bit})" for bit in range(10)] + ["v(xana.top_p)", "v(xana.top_n)", "v(xana.xcomp.amp_p)",
                                                       "v(xana.xcomp.amp_n)", "v(xana.lat_a)", "v(dec_p)", "v(dec_n)",
-                                                      "v(vinp)", "v(vinn)", "v(xana.xcomp.xpreamp.run)"]
+                                                      "v(vinp)", "v(vinn)", f"v(xana.xcomp.{wd.core_net('xpreamp.run')})"]
     saves += wd.gap_saves()
     return wd.deck(f"* rolsar conversion, {title}", (INPUT_CM + vdiff / 2, INPUT_CM - vdiff / 2),
                    {"rst_n": [(wd.reset_release_ns(), 1)]}, end + 2, measures, saves)
@@ -96,6 +99,16 @@ def main():
     print(f"input_charge_fc = {max(charges) * 1e15:.2f}")
     simulated_us = (wd.frame_start_ns(FRAMES) + 2) * 1e-3
     print(f"cpu_s_per_us = {sum(seconds) / len(seconds) / simulated_us:.1f}")
+
+    # MODEL AGAINST TRANSISTORS
+    # The model's parameters come from this corner's own block decks, and its
+    # codes for the eight inputs are taken with the noise off.
+    params = parameters.simulate(folder / "model")
+    inputs = [table[name][0] for name in main_names]
+    modelled = equations.convert_record(inputs, params, None, noise=False)
+    for name, code in zip(main_names, modelled):
+        print(f"model_{name} = {int(code)}")
+    print(f"model_diff_lsb = {measure.worst_error_lsb([got[name] for name in main_names], [int(code) for code in modelled])}")
     return 0
 
 

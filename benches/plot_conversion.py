@@ -18,7 +18,8 @@ def plot(raw_path, image_path, title):
     fires = [wd.frame_edge_ns(0, edge) for edge in range(2, 12)]
     at_fire = [np.interp(fire, time, waves["v(xana.top_n)"] - waves["v(xana.top_p)"]) * 1e3 for fire in fires]
     amp = (waves["v(xana.xcomp.amp_p)"] - waves["v(xana.xcomp.amp_n)"]) * 1e3
-    run = waves["v(xana.xcomp.xpreamp.run)"] > 0.5 * waves["v(xana.xcomp.xpreamp.run)"].max()
+    run = next(waves[name] for name in ("v(xana.xcomp.xpreamp_run)", "v(xana.xcomp.xpreamp.run)") if name in waves)
+    run = run > 0.5 * run.max()
     dac = sum(np.round(waves[f"v(dac{bit})"] / vdd) * 2 ** bit for bit in range(10))
 
     figure = plt.figure(figsize=(7, 8.5), layout="constrained")

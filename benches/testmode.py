@@ -13,9 +13,12 @@ STEP_LSB = 2
 # FORCED FULL-SCALE CASES
 # deck code: (forced code, vinp, vinn, expected test_cmp)
 FULL_SCALE = {256: (0, 1.0, 0.0, 1), 768: (1023, 0.0, 1.0, 0)}
-PREAMP_EMITTER = "xana.xcomp.xpreamp.emit"
 TOP_PLATES = ("xana.top_p", "xana.top_n")
 FULL_SCALE_STEP_NS = wd.frame_edge_ns(2, 3)
+
+
+def preamp_emitter():
+    return "xana.xcomp." + wd.core_net("xpreamp.emit")
 
 
 def input_source(steps):
@@ -67,7 +70,7 @@ def test_deck(code):
         read_full = wd.frame_edge_ns(3, 4)
         stop = read_full + 2
         measures.append(f".meas tran cmp_full find v(test_cmp) at={read_full:.3f}n")
-        saves += [f"v({node})" for node in (PREAMP_EMITTER, *TOP_PLATES)]
+        saves += [f"v({node})" for node in (preamp_emitter(), *TOP_PLATES)]
 
     inputs = (input_source(vinp), input_source(vinn))
     return wd.deck(f"* rolsar test mode at code {code}", inputs, logic, stop, measures, saves)
@@ -78,7 +81,7 @@ def reverse_vbe(raw_path, start_ns):
     # .meas cannot take the difference of two nodes under a .save list, so the
     # waveforms are read back instead.
     waves = measure.read_raw(raw_path)
-    return measure.largest_difference(waves, [(PREAMP_EMITTER, plate) for plate in TOP_PLATES], start_ns * 1e-9)
+    return measure.largest_difference(waves, [(preamp_emitter(), plate) for plate in TOP_PLATES], start_ns * 1e-9)
 
 
 def main():

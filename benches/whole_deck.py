@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -27,6 +28,14 @@ def reset_release_ns():
 
 def frame_start_ns(frame):
     return frame_edge_ns(frame, 0)
+
+
+def core_net(path, netlist=None):
+    """An inner net of comparator_core (block.net) as the simulated netlist names it; the extracted core is flat."""
+    text = Path(netlist or os.environ["SIGNOFF_NETLIST"]).read_text()
+    block, net = path.split(".")
+    flat = f"{block}_{net}"
+    return flat if re.search(rf"\b{flat}\b", text) else path
 
 
 def edge_index(frame, edge, falling=False):

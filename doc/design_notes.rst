@@ -182,3 +182,12 @@ Thick-oxide marker hint lost
 
 Unequal wiring on the latch's two sides
    The common-centroid input pair first left regp with 15.7 fF of wiring and regn with 13.9 fF, because the stacked tracks put xn, src and vdda beside only one net of each pair. Mirrored track spans and a reordered stack give 15.7 and 15.3 fF.
+
+Self-heating back on in the extraction
+   The extracted core's npn13G2 instances carry only nx=1, so the kit's default self-heating came back. With it the noise bench's operating point failed at ss_cold and ff_hot, stalling in the 36 dummies, which carry no current. The build now takes signoff's extraction of the core (layout/extract.toml) and puts selft=0 back on every npn13G2, as the schematic has it, and both configurations point the core at that copy. At 125 nA a unit the self-heating is far below 1 K.
+
+Bias of the core's own row
+   The core's configuration judges only drawn cells, so a decide bench with the schematic bias block failed there ("bias has no layout yet"). Its decide_core bench biases the core from kit devices set up as the bias block sets them.
+
+The circuit fault follows the drawn core
+   The planted cascode fault tied the preamplifier's cascode gates to vdda in its schematic, but the benches now simulate the extracted layout, so that change would no longer reach them. The circuit fault is now the same slip one level up: the bias block's shift resistor returns to vdda instead of vcm. vce_max catches it at ff_hot (1.68 V).

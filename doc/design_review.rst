@@ -15,8 +15,8 @@ The plan was reviewed before design work by reviewers who had only the requireme
    * - R1
      - high
      - A shorted or misspaced comparator_core layout passes, because a configuration of kind models runs no DRC, LVS or extraction.
-     - comparator_core gets its own configuration of kind analog once it is drawn, and rolsar.toml takes its layout key.
-     - Not built yet. The drawn core, its configuration and the layout fault stand in signoff/pending.
+     - comparator_core has its own configuration of kind analog, and rolsar.toml takes its layout key.
+     - signoff/comparator_core.toml (kind analog): DRC in the kit's KLayout deck, LVS against the core's schematic, extraction, and the core's own decision-time row. The planted layout fault (latch outputs routed to crossed shifter inputs) must fail its LVS. signoff/rolsar.toml simulates the extracted core in every bench that uses it.
    * - R2
      - high
      - With one shifter output the decision line is 1 throughout reset, so a decision of one sign gives no edge to time, and the logic cannot tell a late decision from a 1.
