@@ -191,3 +191,23 @@ Bias of the core's own row
 
 The circuit fault follows the drawn core
    The planted cascode fault tied the preamplifier's cascode gates to vdda in its schematic, but the benches now simulate the extracted layout, so that change would no longer reach them. The circuit fault is now the same slip one level up: the bias block's shift resistor returns to vdda instead of vcm. vce_max catches it at ff_hot (1.68 V).
+
+Model and tester
+----------------
+
+These notes come from building the error and noise model (model/), its parameters from block decks (model/parameters.py) and the tester's procedure (tester/).
+
+Charge lost by .meas integ
+   The first bit-weight deck integrated each vcm source's current with .meas integ, and bit 0 read 4.8 fF on one side and 7.9 fF on the other against 6.32 fF. The same currents integrated on ngspice's own time points from the waveform file give 6.316 and 6.322 fF, so the charges are now taken from the waveforms.
+
+Base current during the bit steps
+   With the tail off, a large bit step left the preamplifier's emitter high, draining only through its keep-alive sink, and charge flowed through both bases for hundreds of nanoseconds, a 20 fC error on the MSB. The bits are now stepped with the tail on, and the steady base current is measured and taken off.
+
+Top-plate capacitance with the pair amplifying
+   Measured with the tail on, the two sides' top-plate capacitances read 6.89 and 7.01 pF, from Miller charge through the layout's input-to-output coupling. They are now measured right after the operating point with the tail off, as while the DAC settles, and read 6.897 and 6.884 pF at tt.
+
+A bench that shadowed the model
+   The model bench was first called benches/model.py, and the tests, which put benches/ on the import path, then imported it instead of the model package. It is now benches/model_bench.py.
+
+Tester bracket
+   The tester's threshold search first bracketed each threshold within 8 LSB of its ideal value. With bit 8 drawn at half its units (the planted model fault) the threshold of code 64 lay outside, and the model bench stopped before its SNDR could be judged. The search now brackets the input range itself, as a tester's source would, and reports whatever weight it finds.

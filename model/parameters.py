@@ -58,6 +58,18 @@ def includes(corner_env, *extra):
     return lines + [f'.include "{ROOT / "netlist" / name}.spice"' for name in extra]
 
 
+SUPPLIES_AND_BIAS = [
+    "* SUPPLIES AND BIAS",
+    "vvdda vdda 0 {vdda}",
+    "vvdd vdd 0 {vdd}",
+    "vvcm vcm_s 0 1.5",
+    "rvcm vcm_s vcm 500",
+    "iibias vdda ibias 10u",
+    "ribias vdda ibias 10meg",
+    "xbias ibias vcm nbias vcasc vdda 0 bias",
+]
+
+
 def core_net(netlist, path):
     """An inner net of comparator_core as the netlist names it; the extracted core is flat."""
     block, net = path.split(".")
@@ -103,14 +115,7 @@ def weights_deck(corner_env):
         "* rolsar bit weights, both DAC sides",
         *includes(corner_env, "cdac"),
         "",
-        "* SUPPLIES AND BIAS",
-        "vvdda vdda 0 {vdda}",
-        "vvdd vdd 0 {vdd}",
-        "vvcm vcm_s 0 1.5",
-        "rvcm vcm_s vcm 500",
-        "iibias vdda ibias 10u",
-        "ribias vdda ibias 10meg",
-        "xbias ibias vcm nbias vcasc vdda 0 bias",
+        *SUPPLIES_AND_BIAS,
         "",
         "* TOP-PLATE HOLD",
         "* Each side's top switch has its own vcm source, whose charge is the bit's.",
@@ -258,14 +263,7 @@ def timing_deck(corner_env):
         "* rolsar settle timer and tail on-time",
         *includes(corner_env),
         "",
-        "* SUPPLIES AND BIAS",
-        "vvdda vdda 0 {vdda}",
-        "vvdd vdd 0 {vdd}",
-        "vvcm vcm_s 0 1.5",
-        "rvcm vcm_s vcm 500",
-        "iibias vdda ibias 10u",
-        "ribias vdda ibias 10meg",
-        "xbias ibias vcm nbias vcasc vdda 0 bias",
+        *SUPPLIES_AND_BIAS,
         "",
         "* TOP PLATES",
         f"vbottom_p bottom_p_s 0 {pwl([(0, 0.5), (first, 0.5), (first + 1, high), (second, high), (second + 1, low)])}",
@@ -331,14 +329,7 @@ def base_deck(corner_env):
         "* rolsar preamplifier base current, pair switched",
         *includes(corner_env),
         "",
-        "* SUPPLIES AND BIAS",
-        "vvdda vdda 0 {vdda}",
-        "vvdd vdd 0 {vdd}",
-        "vvcm vcm_s 0 1.5",
-        "rvcm vcm_s vcm 500",
-        "iibias vdda ibias 10u",
-        "ribias vdda ibias 10meg",
-        "xbias ibias vcm nbias vcasc vdda 0 bias",
+        *SUPPLIES_AND_BIAS,
         "",
         "* INPUTS",
         f"vtop_p top_p 0 {1.5 + half}",
