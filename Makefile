@@ -6,7 +6,7 @@ LEAVES := cap_array bp_driver drive_enable vref_switch input_tg top_switch pream
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics clean test convert plot plot-clock plot-layout thresholds crossings tester
+.PHONY: all netlists schematics clean test convert plot plot-clock plot-layout plot-model thresholds crossings tester
 
 all: netlists cosim layout build/layout/comparator_core.spice build/layout/comparator_core.pex.spice
 
@@ -76,6 +76,10 @@ crossings: all
 tester: all
 	-signoff sim tester/transistors.toml tester_thresholds --corner tt --out build/tester > build/tester.log 2>&1
 	grep -E '^tester_thresholds ' build/tester.log | tr ',' '\n'
+
+plot-model: all
+	-signoff sim signoff/rolsar.toml model --corner tt --out build/plot-model > build/plot-model.log 2>&1
+	cd benches && python3 plot_model.py ../build/plot-model ../doc/plots/model_spectrum_tt.png ../doc/plots/model_linearity_tt.png tt
 
 plot-layout: layout
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/comparator_core.gds doc/plots/comparator_core.png

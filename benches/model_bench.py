@@ -25,11 +25,11 @@ def main():
     params = parameters.simulate(folder)
 
     sine = equations.sine_input(params.vref, CYCLES, POINTS, dbfs=-1.0)
-    results = []
+    results, records = [], []
     for seed in DRAWS:
         drawn = equations.mismatch_draw(params, np.random.default_rng(seed))
-        codes = equations.convert_record(sine, drawn, np.random.default_rng(NOISE_SEED + seed))
-        results.append(equations.sndr_db(codes, CYCLES, POINTS))
+        records.append(equations.convert_record(sine, drawn, np.random.default_rng(NOISE_SEED + seed)))
+        results.append(equations.sndr_db(records[-1], CYCLES, POINTS))
         print(f"sndr_draw{seed}_db = {results[-1]:.3f}")
     nominal = equations.convert_record(sine, params, np.random.default_rng(NOISE_SEED))
     print(f"sndr_nominal_db = {equations.sndr_db(nominal, CYCLES, POINTS):.3f}")
@@ -41,10 +41,17 @@ def main():
     # on the worst draw.
     ramp = np.linspace(-1.01 * params.vref, 1.01 * params.vref, 16 * equations.FULL)
     worst = equations.mismatch_draw(params, np.random.default_rng(int(np.argmin(results))))
+    linearity = {}
     for name, case in (("", params), ("_worst_draw", worst)):
         inl, dnl = equations.inl_dnl(equations.convert_record(ramp, case, None, noise=False))
+        linearity[name] = (inl, dnl)
         print(f"inl{name}_lsb = {np.max(np.abs(inl)):.3f}")
         print(f"dnl{name}_lsb = {np.max(np.abs(dnl)):.3f}")
+
+    # The worst draw's record and both ramps are kept for the datasheet's plots.
+    np.savez(folder / "model_record.npz", codes=records[int(np.argmin(results))], cycles=CYCLES,
+             inl=linearity[""][0], dnl=linearity[""][1], inl_worst=linearity["_worst_draw"][0],
+             dnl_worst=linearity["_worst_draw"][1])
 
     # TESTER ON THE MODEL
     found = procedure.recover_on_model(params, np.random.default_rng(NOISE_SEED))
