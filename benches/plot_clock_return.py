@@ -41,7 +41,7 @@ def plot(folder, image_path):
         axes[row][0].legend(loc="upper left", fontsize=7)
     axes[2][0].set_ylim(-600, 600)
     axes[2][1].set_ylim(-600, 600)
-    figure.suptitle("Clock stopped mid-conversion for 1.5 us and returning, tt (schematic)", fontsize=10)
+    figure.suptitle("Clock stopped mid-conversion for 1.5 us and returning, tt (extracted comparator core)", fontsize=10)
     figure.savefig(image_path, dpi=80)
 
 

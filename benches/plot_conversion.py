@@ -48,7 +48,7 @@ def plot(raw_path, image_path, title):
         for fire in fires:
             axis.axvline(fire, color="0.85", lw=0.5, zorder=0)
         axis.tick_params(labelbottom=axis is axes[3])
-    axes[0].set_title(f"One conversion at tt, {title} (schematic)", fontsize=9)
+    axes[0].set_title(f"One conversion at tt, {title} (extracted comparator core)", fontsize=9)
     axes[0].set_xlim(wd.frame_start_ns(0), wd.frame_start_ns(1))
     axes[3].set_xlabel("time (ns)")
 

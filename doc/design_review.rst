@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - medium
      - At 125 C with the slow HBT the base charge of a 50 ns on-time is 0.65 LSB.
      - Tail off at done. The model carries a base-charge term.
-     - Converter run at 125 C with the slow HBT: not run yet, listed in signoff/pending.
+     - The model's base-charge term takes the pair's switched base current and the tail's on-time from a block deck at each corner (model/parameters.py), and model_agreement compares the model's codes with the transistors' at every corner. The converter at codes 12, 1012 and 767 ran once at 125 C with the slow HBT (doc/crossings.rst): 12 and 1012 read one code towards mid-scale, within the 1 LSB row.
    * - R9
      - medium
      - CI time was undercounted, and one large plate per bit would miss the perimeter term (25 LSB at the MSB).

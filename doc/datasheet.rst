@@ -1,0 +1,298 @@
+rolsar datasheet
+================
+
+rolsar is a 10-bit, 1 MS/s differential SAR ADC hard macro on IHP SG13G2 for the digital-diagnostics monitor of an optical transceiver. It converts the laser-bias and received-power monitor voltages. The input is sampled on the bottom plates of two binary cap_cmim arrays whose top plates sit at 1.5 V, and the search uses an npn13G2 preamplifier, an sg13_hv StrongARM latch and a down-shifter into the 1.2 V logic. The bipolar input pair sets the comparator noise, which is the converter's main figure.
+
+Full scale is 2.0 V peak-to-peak differential around a 0.5 V input common mode, from a 1.0 V reference, so one LSB is 1.953 mV. The output code is offset binary, 511 at zero input, and an over-range input gives 0 or 1023.
+
+Each figure below names its source: the Python model, the schematic, or the extracted comparator core (the rest of the converter is simulated from its schematics). Unless another run is named, the figures come from one run of .ci/run on a clean clone of commit 3155d95, that is `make test` and `signoff run` on signoff/rolsar.toml and signoff/comparator_core.toml (1014 s on eight cores).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 16 56
+
+   * - Pin
+     - Direction
+     - Level
+     - Use
+   * - vinp, vinn
+     - in
+     - 0 to 1.0 V
+     - differential input, 0.5 V common mode, from a 1 kohm source each
+   * - vref
+     - in
+     - 1.0 V
+     - DAC reference, from 50 ohm or less
+   * - vcm
+     - in
+     - 1.5 V
+     - top-plate common mode; sinks about 2 uA (the bias block's cascode-gate replica)
+   * - ibias
+     - in
+     - 10 uA sunk
+     - bias of the preamplifier, latch tail, keep-alive sinks, cascodes and clk_watch
+   * - clk
+     - in
+     - vdd
+     - 12 MHz conversion clock
+   * - rst_n
+     - in
+     - vdd
+     - asynchronous reset, active low
+   * - test_en, test_shift, test_sdi
+     - in
+     - vdd
+     - test mode and its serial code, MSB first
+   * - dout[9:0]
+     - out
+     - vdd
+     - offset-binary code
+   * - valid
+     - out
+     - vdd
+     - high for one clock when dout changes
+   * - test_cmp
+     - out
+     - vdd
+     - raw comparator decision in test mode
+   * - vdda, vdd, vss
+     - supply
+     - 3.3 V, 1.2 V, 0 V
+     - one ground for both domains
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Range
+   * - vdda
+     - 2.97 to 3.63 V
+   * - vdd
+     - 1.08 to 1.32 V, in any order with vdda (vref is cut off while vdd is absent)
+   * - Temperature
+     - -40 to 125 C
+   * - Clock
+     - 12 MHz, 40 to 60% duty, running continuously during a conversion
+   * - Lowest clock
+     - clk_watch resets the sequencer to tracking when the clock stays in one phase for 358 to 500 ns (every corner and crossing run), so each phase must stay shorter than 358 ns. At 50% duty that is a clock of at least 1.4 MHz. A slower or stopped clock is safe but converts nothing.
+   * - vref load
+     - the DAC's switching charge, by estimate at most C_a vref = 6.5 pC a side per conversion (about 13 uA at 1 MS/s), not simulated as a figure
+   * - Input
+     - 1 kohm source a pin; about 140 to 300 fC leaves an input per conversion, the input switches' own channel charge (converter bench)
+
+Electrical characteristics
+--------------------------
+
+Limits are the specification's, unless the row is marked as a project row. Typical is tt (27 C, 3.3 V and 1.2 V); the worst is over tt, ss_cold (-40 C, 2.97 V and 1.08 V, slow models) and ff_hot (125 C, 3.63 V and 1.32 V, fast models). Offsets are untrimmed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 10 14 14 16
+
+   * - Figure
+     - Limit
+     - Typical
+     - Worst (corner)
+     - Source
+     - Bench
+   * - Eight DC inputs, error from ideal
+     - 1 LSB
+     - 0
+     - 1 (ff_hot)
+     - extracted core
+     - converter
+   * - Inputs 0.25 LSB either side of the threshold of code 512 (project row)
+     - 0 wrong
+     - 0
+     - 0
+     - extracted core
+     - converter
+   * - Comparator input-referred noise, estimate from .noise
+     - 200 uV (stretch 100 uV)
+     - 63.0 uV
+     - 94.6 uV (ff_hot)
+     - extracted core
+     - noise
+   * - Comparator offset sigma, 30 samples, untrimmed
+     - 1.5 mV
+     - 0.65 mV
+     - 0.93 mV (ff_hot)
+     - extracted core
+     - offset
+   * - Decision time at 1 mV
+     - 8 ns
+     - 3.18 ns
+     - 3.60 ns (ff_hot)
+     - extracted core
+     - decide
+   * - Largest npn13G2 Vce
+     - 1.5 V
+     - 1.047 V
+     - 1.047 V (tt)
+     - extracted core
+     - vce
+   * - SNDR at -1 dBFS, worst of 10 mismatch draws
+     - 58 dB (stretch 60 dB)
+     - 60.57 dB
+     - 60.55 dB (ff_hot)
+     - model
+     - model
+   * - Model against transistors, eight inputs
+     - 1 LSB
+     - 0
+     - 1 (ff_hot)
+     - model and extracted core
+     - converter
+   * - INL, DNL with the simulated weights (ramp, noise off)
+     -
+     - 0.24, 0.18 LSB
+     - 0.24, 0.18 LSB (tt)
+     - model
+     - model
+   * - INL, DNL of the worst mismatch draw
+     -
+     - 0.34, 0.31 LSB
+     - 0.34, 0.31 LSB (tt)
+     - model
+     - model
+   * - Power from both supplies at 1 MS/s
+     - 1 mW
+     - 172.7 uW
+     - 220.7 uW (ff_hot)
+     - extracted core
+     - converter
+   * - Test mode, correct decisions 2 LSB either side of four codes
+     - 8
+     - 8
+     - 8
+     - extracted core
+     - testmode
+   * - Codes 0 and 1023 against the opposite full-scale input (project row)
+     - 2
+     - 2
+     - 2
+     - extracted core
+     - testmode
+   * - Reverse Vbe in those frames (project row)
+     - 1.5 V
+     - 1.336 V
+     - 1.403 V (ff_hot)
+     - extracted core
+     - testmode
+   * - Vce with the clock stopped 3 ms in either phase (project row)
+     - 1.5 V
+     - 1.015 V
+     - 1.035 V (ss_cold)
+     - extracted core
+     - clock_stop
+   * - First conversion after a 1.5 us clock stop (project row)
+     - 1 LSB
+     - 0
+     - (tt only)
+     - extracted core
+     - clock_return
+   * - Current from vref / into an input with vdd absent (project rows)
+     - 1 uA
+     - 0.00001 / 0.005 uA
+     - 0.015 / 0.60 uA (ff_hot)
+     - extracted core
+     - power_up
+   * - Break before make, input_tg off to the first driver gate (project row)
+     - 0.5 ns
+     - 1.06 ns
+     - 0.97 ns (ff_hot)
+     - schematic
+     - converter, shifter
+   * - clk_watch trip time (project rows)
+     - 200 to 1000 ns
+     - 449 ns
+     - 438 to 451 ns
+     - schematic
+     - clk_watch
+
+The noise figure refers the preamplifier's settled output noise and the latch's input noise through the gain that the preamplifier reaches when the latch fires, since ngspice's devices are silent in a transient. The SNDR takes the bit weights, top-plate capacitance, comparator noise and offset, driver time constant, settling time and base current that short decks simulate at the same corner, and the kit's cap_cmim mismatch in ten seeded draws.
+
+At ff_hot on the extracted core, six of the ten code-centred inputs of the converter bench (codes 12, 150, 290, 430, 594 and the carry case 255) read one code high, while the model reads all eight main inputs exactly. Both rows are met at their limit. The model has no term for the drivers' NMOS leakage during tracking, which the design notes estimate at about 0.4 LSB at 125 C.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Part
+     - Area
+     - Source
+   * - comparator_core (preamp, latch, down_shifter), drawn
+     - 23305 um^2 (130.8 x 178.2 um)
+     - signoff's comparator_core.area_um2
+   * - Its wiring capacitance
+     - 830 fF
+     - signoff's comparator_core.wiring_fF
+   * - sar_ctrl, placed and routed
+     - 4269 um^2 of cells (308 cells), die 139.2 x 142.4 um
+     - the OpenROAD flow
+   * - Two capacitor arrays, 1025 units of 2 x 2 um a side
+     - about 21000 um^2 at a 3.2 um unit pitch
+     - estimate
+   * - Whole macro
+     - about 0.07 mm^2 with drivers, switches, shifters, bias and routing
+     - estimate
+
+Timing
+------
+
+A conversion takes 12 clocks (1 us at 12 MHz). The falling edge that registers bit 0 (f11) closes top_switch and input_tg, so the bottom plates track the input for 125 ns. The rising edge r1 opens top_switch, which is the sampling instant. input_tg opens at f1, and the drivers are enabled only after both its gates are off. Each bit's DAC step comes at a falling edge, the preamplifier is held at balance for 15 to 18 ns (tt, extracted core) while the DAC settles, then integrates until the latch fires at the next rising edge (r2 to r11). The decision is registered at the following falling edge, and dout and valid change at f11.
+
+In test mode (test_en high) test_sdi shifts into a 10-bit register on rising edges while test_shift is high. The register resets to 512. At f1 of every frame it is applied to the DAC, the latch fires once at r2, and test_cmp holds the decision from f2 until the next frame. top_switch closes at f2 and input_tg at f3, so the top plates are clamped before the bottom plates return to the input. test_cmp is 1 when vinp - vinn lies above the code's threshold T(D) = vref (2D - 1023)/1024.
+
+Tester procedure
+----------------
+
+The tester recovers each bit weight and the comparator offset by forced-code search in test mode, with the input from a precise source. For each code it needs, it finds the input at which test_cmp turns from 0 to 1 by bisection, deciding each step by the majority of 31 frames. Since T(D) = o + sum w_i d_i - W/2, each weight is T(2^i) - T(0), and the offset is (T(511) + T(512))/2, where the weights of the two complementary codes cancel.
+
+- On the model, at each corner's simulated parameters, the procedure recovers all ten weights within 0.025 LSB and the offset within 0.02 mV of the model's own (model bench).
+- On transistors at tt, four codes were run as fixed ladders of inputs in 0.25 LSB steps (`make tester`, which runs `signoff sim tester/transistors.toml tester_thresholds --corner tt`; outside CI, about 400 s of analysis a code). The thresholds were -499.27, -1.22, 0.73 and 500.73 mV for codes 256, 511, 512 and 768. The MSB weight comes out as 512 LSB, the bit-8 weight as 256 LSB, the mid-scale step as 1 LSB and the offset as -0.24 mV, each to the ladder's resolution of 0.25 LSB.
+
+What was and was not run
+------------------------
+
+- Corners tt, ss_cold and ff_hot in CI for every row. Five crossings (slow and cold with fast passives, fast and hot with slow passives, fast and hot at the lowest supplies, 125 C with the slow HBT, ss at -40 C with vdda 3.63 V) once, outside CI, for each block's shortest bench, on the schematic core (doc/crossings.rst). The offset bench and the whole converter at the eight inputs were not run at the crossings.
+- Mismatch: 30 seeded samples a corner for the comparator offset, and 10 seeded capacitor draws a corner in the model. No mismatch run of the whole converter.
+- Noise is an estimate from .noise, since the devices are silent in a transient.
+- The npn13G2 units run at about 125 nA each, where Vbe is near 0.61 V at 27 C, below the model's stated range (0.65 to 0.96 V) though inside its measured Gummel range (0.3 to 1.04 V).
+- Self-heating is off (selft = 0) on every npn13G2, in the schematic and in the extraction, because at these currents the rise is far below 1 K and the model stalls with it on.
+- Only comparator_core is drawn. Its extraction has capacitance only, no wire resistance. The DAC, switches, shifters, bias and clk_watch are simulated from their schematics with estimated wire loads.
+- sar_ctrl is co-simulated through d_cosim in the converter decks, so its own supply current is not in the power figure.
+- The OpenROAD flow's timing uses one typical RC extraction at both corners, and its GDS had no DRC or LVS beyond the flow's own checks.
+
+Curves
+------
+
+.. image:: plots/conversion_tt.png
+
+One conversion at tt, an input 0.25 LSB below the threshold of code 512 (`make plot`).
+
+.. image:: plots/model_spectrum_tt.png
+
+The model's output spectrum at tt, -1 dBFS sine, worst of the ten mismatch draws (`make plot-model`).
+
+.. image:: plots/model_linearity_tt.png
+
+INL and DNL from the model at tt (`make plot-model`).
+
+.. image:: plots/clock_return_tt.png
+
+The clock stopped in either phase and returning (`make plot-clock`).
+
+.. image:: plots/comparator_core.png
+
+The drawn comparator core: the npn array with its ring of dummies at the bottom, the loads below it, the latch and the down-shifter above (`make plot-layout`).

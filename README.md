@@ -38,51 +38,83 @@ Leaf cells are xschem schematics in xschem/, each device with a note on its size
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), with nominal devices unless a sample count is given. Unless another run is named, the figures come from one run of .ci/run on a clean clone of commit d32f5f0, whose `signoff run signoff/rolsar.toml` ended SIGNOFF OPEN in 666 s. Its table is build/signoff/rolsar/spec/table.md.
+Each figure names its source: the Python model, the schematic, or the drawn and extracted comparator core (comparator_core is drawn in Magic; the rest of the converter is simulated from its schematics). Unless another run is named, the figures come from one run of .ci/run on a clean clone of commit 3155d95, whose `signoff run` ended SIGNOFF PASS on both signoff/comparator_core.toml and signoff/rolsar.toml, in 1014 s (17 minutes) on eight cores. Its tables are build/signoff/*/spec/table.md. doc/datasheet.rst carries the same figures with their operating conditions.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Eight DC inputs, worst error (function_tt, dc_inputs) | 1 LSB | 0 | 0 | 0 | converter |
-| Carry cases, codes 255 and 767 (project row) | 1 LSB | 0 | 0 | 0 | converter |
-| Inputs 0.25 LSB either side of the threshold of code 512, wrong codes (project row) | 0 | 0 | 0 | 0 | converter |
-| Power from both supplies at 1 MS/s | 1000 uW | 156.8 | 122.8 | 200.6 | converter |
-| Comparator input-referred noise (estimate from .noise) | 200 uV, stretch 100 | 62.1 | 46.0 | 88.3 | noise |
-| Comparator offset sigma, 30 samples, untrimmed | 1.5 mV | 0.83 | 0.61 | 1.16 | offset |
-| Decision time at 1 mV | 8 ns | 3.47 | 3.45 | 3.91 | decide |
-| Largest npn13G2 Vce | 1.5 V | 1.005 | 1.043 | 0.846 | vce |
-| Test mode, correct decisions of 8 | 8 | 8 | 8 | 8 | testmode |
-| Codes 0 and 1023 against the opposite full-scale input, correct decisions (project row) | 2 | 2 | 2 | 2 | testmode |
-| Largest reverse Vbe in those frames (project row) | 1.5 V | 1.354 | 1.256 | 1.390 | testmode |
-| Level-shifter delay, vdda 2.97 / 3.63 V (project row) | 5 ns | 1.92 / 1.65 | 1.99 / 1.83 | 2.13 / 1.79 | shifter |
-| Break before make, input_tg off to the first driver gate (project row) | at least 0.5 ns | 1.06 | 1.45 | 0.97 | converter |
-| The same at vdda 2.97 / 3.63 V (project row) | at least 0.5 ns | 1.13 / 1.07 | 1.52 / 1.47 | 1.06 / 1.00 | shifter |
-| MSB driver time constant, through the vref_switch (project row) | 1.2 ns | 0.58 | 0.69 | 0.47 | driver |
-| vref_switch on-resistance at 1.0 V (project row) | 10 ohm | 6.25 | 6.48 | 7.04 | driver |
-| Time from top_switch opening to input_tg opening (project row) | at least 20 ns | 41.9 | 41.9 | 41.8 | converter |
-| Vce with the clock stopped in either phase for 3 ms (project row) | 1.5 V | 1.019 | 1.044 | 0.862 | clock_stop |
-| clk_watch trip time, clock stopped low / high (project rows) | 200 to 1000 ns | 449 / 449 | 451 / 451 | 438 / 438 | clk_watch |
-| clk_watch false trips at 12 MHz, 40% and 60% duty (project row) | 0 | 0 | 0 | 0 | clk_watch |
-| clk_watch supply current (project row) | 1 uA | 0.24 | 0.21 | 0.35 | clk_watch |
-| clk_watch sink over reset-switch leakage (project row) | at least 10 | 34558 | 115793 | 917 | clk_watch |
-| First conversion after a 1.5 us stop in either phase, error (project row) | 1 LSB | 0 | | | clock_return |
-| Current from vref while vdd is absent, worst input case (project row) | 1 uA | 0.00001 | 0.00000002 | 0.015 | power_up |
-| Current into an input while vdd is absent, worst input case (project row) | 1 uA | 0.005 | 0.005 | 0.60 | power_up |
-| SNDR at -1 dBFS (model) | 58 dB, stretch 60 | not built | | | |
-| Model against transistors | 1 LSB | not built | | | |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
+|---|---|---|---|---|---|---|
+| Eight DC inputs, worst error (function_tt, dc_inputs) | 1 LSB | 0 | 0 | 1 | extracted | converter |
+| Carry cases, codes 255 and 767 (project row) | 1 LSB | 0 | 0 | 1 | extracted | converter |
+| Inputs 0.25 LSB either side of the threshold of code 512, wrong codes (project row) | 0 | 0 | 0 | 0 | extracted | converter |
+| Power from both supplies at 1 MS/s | 1000 uW | 172.7 | 135.3 | 220.7 | extracted | converter |
+| Comparator input-referred noise (estimate from .noise) | 200 uV, stretch 100 | 63.0 | 46.7 | 94.6 | extracted | noise |
+| Comparator offset sigma, 30 samples, untrimmed | 1.5 mV | 0.65 | 0.48 | 0.93 | extracted | offset |
+| Decision time at 1 mV | 8 ns | 3.18 | 3.22 | 3.60 | extracted | decide |
+| The core's own decision time (comparator_core.toml, project row) | 8 ns | 3.18 | 3.22 | 3.59 | extracted | decide_core |
+| Largest npn13G2 Vce | 1.5 V | 1.047 | 1.040 | 0.877 | extracted | vce |
+| SNDR at -1 dBFS, worst of 10 mismatch draws | 58 dB, stretch 60 | 60.57 | 60.66 | 60.55 | model | model |
+| Model against transistors, eight inputs | 1 LSB | 0 | 0 | 1 | model, extracted | converter |
+| Tester on the model: largest weight error / offset error | | 0.016 LSB / -0.005 mV | 0.024 LSB / 0.007 mV | 0.024 LSB / 0.018 mV | model | model |
+| Test mode, correct decisions of 8 | 8 | 8 | 8 | 8 | extracted | testmode |
+| Codes 0 and 1023 against the opposite full-scale input (project row) | 2 | 2 | 2 | 2 | extracted | testmode |
+| Largest reverse Vbe in those frames (project row) | 1.5 V | 1.336 | 1.219 | 1.403 | extracted | testmode |
+| Vce with the clock stopped 3 ms in either phase (project row) | 1.5 V | 1.015 | 1.035 | 0.846 | extracted | clock_stop |
+| First conversion after a 1.5 us stop in either phase, error (project row) | 1 LSB | 0 | | | extracted | clock_return |
+| Current from vref / into an input while vdd is absent (project rows) | 1 uA | 0.00001 / 0.005 | 0.00000002 / 0.005 | 0.015 / 0.60 | extracted | power_up |
+| Break before make, input_tg off to the first driver gate (project row) | at least 0.5 ns | 1.06 | 1.45 | 0.97 | schematic | converter |
+| The same at vdda 2.97 / 3.63 V (project row) | at least 0.5 ns | 1.13 / 1.07 | 1.52 / 1.47 | 1.06 / 1.00 | schematic | shifter |
+| Level-shifter delay, vdda 2.97 / 3.63 V (project row) | 5 ns | 1.92 / 1.65 | 1.99 / 1.83 | 2.13 / 1.79 | schematic | shifter |
+| MSB driver time constant, through the vref_switch (project row) | 1.2 ns | 0.58 | 0.69 | 0.47 | schematic | driver |
+| vref_switch on-resistance at 1.0 V (project row) | 10 ohm | 6.25 | 6.48 | 7.04 | schematic | driver |
+| Time from top_switch opening to input_tg opening (project row) | at least 20 ns | 41.9 | 41.9 | 41.8 | schematic | converter |
+| clk_watch trip time, clock stopped low / high (project rows) | 200 to 1000 ns | 449 / 449 | 451 / 451 | 438 / 438 | schematic | clk_watch |
+| clk_watch false trips at 12 MHz, 40% and 60% duty (project row) | 0 | 0 | 0 | 0 | schematic | clk_watch |
+| clk_watch supply current (project row) | 1 uA | 0.24 | 0.21 | 0.35 | schematic | clk_watch |
+| clk_watch sink over reset-switch leakage (project row) | at least 10 | 34558 | 115793 | 917 | schematic | clk_watch |
+| Logic bench failures | 0 | 0 | | | RTL | logic |
+| Outputs unknown after reset (Icarus) | 0 | 0 | | | RTL | reset |
+| Flow: route violations / worst setup / worst hold slack, slow and fast corners, 5% derate | 0 / at least 0 / at least 0 ns | 0 / 15.44 / 0.15 | | | OpenROAD | flow |
 
-The power row is judged at tt alone, and the ss_cold and ff_hot figures are the ones that the converter bench printed in the same run. The clock_return row runs at tt alone, because it is a whole-converter deck with a long stop, while the stopped-clock rows run on the clock path at every corner. The offset figures are the sigma of 30 seeded mismatch samples a corner. The noise figure refers the preamplifier's settled output noise and the latch's input noise through the gain that the preamplifier reaches when the latch fires (0.71 to 0.79 of A_0), and it is an estimate from .noise, since ngspice's devices are silent in a transient. Power counts the transistor supplies of the analog blocks and the kit cells that buffer the logic, but not sar_ctrl itself, which is co-simulated. The logic bench, the reset test and the OpenROAD flow are not built yet, and every open item is listed in signoff/pending.
+Rows judged at tt alone (power, clock_return, and the logic and flow rows) print their other corners' figures in the same run where a bench makes them. The offset figures are the sigma of 30 seeded mismatch samples a corner. The noise figure refers the preamplifier's settled output noise and the latch's input noise through the gain that the preamplifier reaches when the latch fires, and it is an estimate from .noise, since ngspice's devices are silent in a transient. Power counts the transistor supplies of the analog blocks and the kit cells that buffer the logic, but not sar_ctrl itself, which is co-simulated. The SNDR row takes its parameters from short decks at the same corner (bit weights, top-plate capacitance, comparator noise and offset, driver time constant, settling time, base current and on-time) and the kit's cap_cmim mismatch in ten seeded draws.
 
-The eight inputs sit at the centres of codes 12, 150, 290, 430, 594, 734, 874 and 1012, and every one converts to its own code at all three corners, as do the carry cases at the centres of codes 255 and 767. Inputs 0.25 LSB either side of the thresholds of codes 256 and 768 also convert to their own codes at all three corners (`make thresholds`, run outside CI on the netlists of commit d32f5f0).
+At ff_hot the extracted core reads six of the ten code-centred inputs one code high (codes 12, 150, 290, 430, 594 and the carry case 255), while the model reads the eight main inputs exactly. dc_inputs, carry_cases and model_agreement are met there at their limit of 1 LSB. The model has no term for the drivers' NMOS leakage during tracking, which the design notes estimate at about 0.4 LSB at 125 C.
 
-Each block's shortest bench was also run once at five crossings that the corners leave out (slow and cold with fast passives, fast and hot with slow passives, fast and hot at the lowest supplies, 125 C with the slow HBT, and ss at -40 C with vdda 3.63 V). Every row holds there, and doc/crossings.rst gives the figures and what was not run. At 125 C with the slow HBT the centres of codes 12 and 1012 read one code towards mid-scale, within the 1 LSB row but with no margin.
+### The drawn core
 
-The converter bench prints cpu_s_per_us, the mean analysis time of its decks divided by the simulated time. One simulated microsecond of the whole converter costs about 39 CPU seconds at each corner when the decks have the cores nearly to themselves (`signoff sim signoff/rolsar.toml converter --corner tt,ss_cold,ff_hot` on commit 3c9fce4, two decks a corner at a time), and 136 to 145 s in the CI run, where three corners of twelve decks shared the eight cores with the test-mode, clock and power-up decks.
+comparator_core is 130.8 x 178.2 um (signoff's comparator_core.area_um2 = 23305 um^2) and carries 830 fF of extracted wiring (comparator_core.wiring_fF). Its own configuration passes DRC in the kit's KLayout deck, LVS, extraction and its decision-time row, and the planted layout fault fails its LVS. From schematic to extracted, at tt, ss_cold and ff_hot:
+
+| Figure | Schematic (CI of e577382) | Extracted |
+|---|---|---|
+| Noise, uV | 62.1 / 46.0 / 88.3 | 63.0 / 46.7 / 94.6 |
+| Offset sigma, mV | 0.83 / 0.61 / 1.16 | 0.65 / 0.48 / 0.93 |
+| Decision time, ns | 3.47 / 3.45 / 3.91 | 3.18 / 3.22 / 3.60 |
+
+![The drawn comparator core](doc/plots/comparator_core.png)
+
+The npn array (32 + 32 units in a checkerboard, inside a ring of dummies) sits at the bottom with the rppd loads under it, the preamplifier's transistors and load capacitors above and to the right, and the latch and down-shifter, mirrored about the array's axis, at the top (`make plot-layout`).
+
+### The model and the tester
+
+The model bench prints the SNDR of each of ten mismatch draws, the worst (the row), the SNDR with the simulated weights alone, the ideal 60.97 dB, and INL and DNL from a slow ramp. At tt the simulated weights give INL 0.24 LSB and DNL 0.18 LSB, and the worst draw 0.34 and 0.31 LSB.
+
+![Model spectrum](doc/plots/model_spectrum_tt.png)
+
+The tester's procedure recovers the model's ten weights and its offset by forced-code search, noise on, to the figures in the table. On transistors it runs as `make tester`, outside CI, because its four whole-converter decks take about 400 s of analysis each. At tt, on the extracted core, it gave thresholds of -499.27, -1.22, 0.73 and 500.73 mV for codes 256, 511, 512 and 768, so an MSB weight of 512 LSB, a bit-8 weight of 256 LSB, a mid-scale step of 1 LSB and an offset of -0.24 mV, to the 0.25 LSB steps of its input ladder.
+
+### Logic
+
+sar_ctrl passes its self-checking bench (128758 checks over 458 conversions, 116 test decisions and 36 clock parks) and the Icarus reset test. The stock OpenROAD flow places and routes it in 4269 um^2 of cells (308 cells) on a 139.2 x 142.4 um die.
+
+### Crossings and CPU
+
+Each block's shortest bench was also run once at five crossings that the corners leave out (slow and cold with fast passives, fast and hot with slow passives, fast and hot at the lowest supplies, 125 C with the slow HBT, and ss at -40 C with vdda 3.63 V), on the schematic core. Every row holds there, and doc/crossings.rst gives the figures and what was not run. Inputs 0.25 LSB either side of the thresholds of codes 256 and 768 also convert to their own codes at all three corners (`make thresholds`, on the netlists of commit d32f5f0).
+
+The converter bench prints cpu_s_per_us, the mean analysis time of its decks divided by the simulated time. One simulated microsecond of the whole converter costs about 39 CPU seconds when the decks have the cores nearly to themselves (`signoff sim signoff/rolsar.toml converter --corner tt,ss_cold,ff_hot` on commit 3c9fce4, before the core was drawn), and 135 to 141 s in the CI run, where three corners of twelve decks shared the eight cores with the other benches.
 
 ## One conversion
 
 ![One conversion at tt](doc/plots/conversion_tt.png)
 
-The plot comes from the converter bench's own run at tt (`make plot`), for an input 0.25 LSB below the threshold of code 512, which converts to 511. The shaded spans mark where the pair integrates: each starts about 10 ns after the falling edge, once the DAC has settled, and ends when the latch has decided. The bottom panel shows the MSB decision: the residue settles within 0.1 LSB before the pair is released, and the preamplifier output grows from balance towards -5 mV by the time the latch fires.
+The plot comes from the converter bench's own run at tt (`make plot`), for an input 0.25 LSB below the threshold of code 512, which converts to 511. The shaded spans mark where the pair integrates: each starts once the DAC has settled, about 15 ns after the falling edge at the MSB and 18 ns at the later bits on the extracted core, and ends when the latch has decided. The bottom panel shows the MSB decision: the residue settles within 0.1 LSB before the pair is released, and the preamplifier output grows from balance towards -5 mV by the time the latch fires.
 
 ## A stopped clock
 
@@ -92,7 +124,7 @@ The plot comes from the clock_return bench at tt (`make plot-clock`). The clock 
 
 ## Set-up
 
-The project needs ngspice 45 with XSPICE and vlnggen, xschem, Verilator, Python 3 with NumPy (and matplotlib for `make plot`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending list (signoff/pending).
+The project needs ngspice 45 with XSPICE and vlnggen, xschem, Verilator, Icarus Verilog, Magic and KLayout (with its Python module in `$PYTHON_EXE` for `make plot-layout`), the stock OpenROAD flow under `$FLOW_HOME`, Python 3 with NumPy (and matplotlib for the plots), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending list (signoff/pending).
 
 | Command | What it does |
 |---|---|
@@ -103,6 +135,11 @@ The project needs ngspice 45 with XSPICE and vlnggen, xschem, Verilator, Python 
 | `make thresholds` | inputs 0.25 LSB either side of the thresholds of codes 256 and 768, every corner (outside CI) |
 | `make plot-clock` | the clock_return run at tt drawn into doc/plots/clock_return_tt.png |
 | `make crossings` | each block's shortest bench at the crossings of benches/crossings.toml (outside CI), see doc/crossings.rst |
+| `make layout` | draws comparator_core in Magic into build/layout |
+| `make plot-layout` | the drawn core into doc/plots/comparator_core.png |
+| `make plot-model` | the model's spectrum and linearity at tt into doc/plots |
+| `make tester` | the tester's thresholds on transistors at tt (outside CI) |
+| `signoff run signoff/comparator_core.toml` | DRC, LVS, extraction and the core's own row |
 | `signoff run signoff/rolsar.toml` | the whole sign-off, every corner (CI runs this) |
 
 CI (.ci/run) installs what it uses, runs `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending.
