@@ -80,7 +80,7 @@ At ff_hot the extracted core reads six of the ten code-centred inputs one code h
 
 ### The drawn core
 
-comparator_core is 130.8 x 178.2 um (signoff's comparator_core.area_um2 = 23305 um^2) and carries 830 fF of extracted wiring (comparator_core.wiring_fF). Its own configuration passes DRC in the kit's KLayout deck, LVS, extraction and its decision-time row, and the planted layout fault fails its LVS. From schematic to extracted, at tt, ss_cold and ff_hot:
+comparator_core is 130.8 x 178.2 um (signoff's comparator_core.area_um2 = 23305 um^2) and carries 830 fF of extracted wiring (comparator_core.wiring_fF). Its own configuration passes DRC in the kit's KLayout deck, LVS, extraction and its decision-time row, and the planted layout fault fails its LVS. The benches simulate signoff's extraction with selft=0 put back on the npn13G2 (see the design notes). The whole-converter decks no longer include netlist/comparator_core.spice, and in the converter run of `make plot` the netlist that signoff hands the decks holds the subcircuit headed "comparator_core, extracted by the project". From schematic to extracted, at tt, ss_cold and ff_hot:
 
 | Figure | Schematic (CI of e577382) | Extracted |
 |---|---|---|
