@@ -219,7 +219,7 @@ Limits are the specification's, unless the row is marked as a project row. Typic
 
 The noise figure refers the preamplifier's settled output noise and the latch's input noise through the gain that the preamplifier reaches when the latch fires, since ngspice's devices are silent in a transient. The SNDR takes the bit weights, top-plate capacitance, comparator noise and offset, driver time constant, settling time and base current that short decks simulate at the same corner, and the kit's cap_cmim mismatch in ten seeded draws.
 
-At ff_hot on the extracted core, six of the ten code-centred inputs of the converter bench (codes 12, 150, 290, 430, 594 and the carry case 255) read one code high, while the model reads all eight main inputs exactly. Both rows are met at their limit. The model has no term for the drivers' NMOS leakage during tracking, which the design notes estimate at about 0.4 LSB at 125 C.
+At ff_hot on the extracted core, six of the ten code-centred inputs of the converter bench (codes 12, 150, 290, 430, 594 and the carry case 255) read one code high, while the model reads all eight main inputs exactly. Both rows are met at their limit. The design notes trace it to a top-plate residue that drifts by up to 0.9 mV over a conversion near negative full scale, about twice what the model's base-charge term gives, with the extracted array's 39 fF from each base line to the opposite collector as the likely second source.
 
 Area
 ----

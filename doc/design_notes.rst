@@ -213,7 +213,7 @@ Tester bracket
    The tester's threshold search first bracketed each threshold within 8 LSB of its ideal value. With bit 8 drawn at half its units (the planted model fault) the threshold of code 64 lay outside, and the model bench stopped before its SNDR could be judged. The search now brackets the input range itself, as a tester's source would, and reports whatever weight it finds.
 
 Codes one high at ff_hot on the extracted core
-   With the extracted core, the converter bench at ff_hot read codes 12, 150, 290, 430, 594 and the carry case 255 one code high, while 734, 874, 1012 and 767 read exactly and the quarter-LSB cases at code 512 converted right. On the schematic core every one read exactly. The model, with parameters simulated at ff_hot on the same extracted core, reads the eight main inputs exactly, so model_diff_lsb is 1 there. dc_inputs, carry_cases and model_agreement are met at their 1 LSB limit. The cause is not found yet. The drivers' NMOS leakage during tracking (not in the model) and the extracted core's 1.6 fF imbalance between amp_p and amp_n are the first suspects.
+   With the extracted core, the converter bench at ff_hot read codes 12, 150, 290, 430, 594 and the carry case 255 one code high, while 734, 874, 1012 and 767 read exactly and the quarter-LSB cases at code 512 converted right. On the schematic core every one read exactly. The model, with parameters simulated at ff_hot on the same extracted core, reads the eight main inputs exactly, so model_diff_lsb is 1 there. dc_inputs, carry_cases and model_agreement are met at their 1 LSB limit. The code-12 deck of the CI run shows where it comes from. Against the residues that the input and the trial codes give (0.97 of the input-referred values), the top-plate residue at each firing edge is 0.4 mV high at bit 3, 0.7 mV at bit 2 and 0.8 to 0.9 mV at bits 1 and 0, so the LSB decision meets -0.15 mV where -0.95 mV was due, and decides 1. The error grows with each decision of a large negative residue, which is how base charge and charge coupled from the switching collectors would build up. The model's base-charge term gives about 0.36 mV over those decisions, half of what is seen, and the extracted array couples each base line to the opposite collector by 39 fF. Shielding the base lines from the collector lines in the array, and a model term for that coupling, are the next steps. The drivers' NMOS leakage during tracking, which the model also lacks, would move a full-scale sample the same way.
 
 Settle timer slower on the extracted core
    On the schematic the pair was released 10 to 11 ns after each falling edge. On the extracted core it is released 14.6 ns after f1 and about 18 ns after the later falling edges at tt (converter bench, input 0.25 LSB below the threshold of code 512), because the drawn ramp and run nodes carry 21 and 23 fF of wiring against the schematic's 3 and 5 fF estimates. The pair then integrates for about 25 ns instead of 32 ns, which is part of why the noise estimate rose from 88 to 95 uV at ff_hot. Every row still holds. The fix is a smaller ramp capacitor (CR), since the drawn ramp wiring now supplies most of the capacitance it was sized for, and it needs the core drawn again.

@@ -76,7 +76,7 @@ Each figure names its source: the Python model, the schematic, or the drawn and 
 
 Rows judged at tt alone (power, clock_return, and the logic and flow rows) print their other corners' figures in the same run where a bench makes them. The offset figures are the sigma of 30 seeded mismatch samples a corner. The noise figure refers the preamplifier's settled output noise and the latch's input noise through the gain that the preamplifier reaches when the latch fires, and it is an estimate from .noise, since ngspice's devices are silent in a transient. Power counts the transistor supplies of the analog blocks and the kit cells that buffer the logic, but not sar_ctrl itself, which is co-simulated. The SNDR row takes its parameters from short decks at the same corner (bit weights, top-plate capacitance, comparator noise and offset, driver time constant, settling time, base current and on-time) and the kit's cap_cmim mismatch in ten seeded draws.
 
-At ff_hot the extracted core reads six of the ten code-centred inputs one code high (codes 12, 150, 290, 430, 594 and the carry case 255), while the model reads the eight main inputs exactly. dc_inputs, carry_cases and model_agreement are met there at their limit of 1 LSB. The model has no term for the drivers' NMOS leakage during tracking, which the design notes estimate at about 0.4 LSB at 125 C.
+At ff_hot the extracted core reads six of the ten code-centred inputs one code high (codes 12, 150, 290, 430, 594 and the carry case 255), while the model reads the eight main inputs exactly. dc_inputs, carry_cases and model_agreement are met there at their limit of 1 LSB. The design notes trace it to a top-plate residue that drifts by up to 0.9 mV over a conversion near negative full scale, about twice what the model's base-charge term gives, with the extracted array's 39 fF from each base line to the opposite collector as the likely second source.
 
 ### The drawn core
 
