@@ -19,24 +19,7 @@ module sar_ctrl_reset_tb;
   logic       smp_top, smp_in, pre_en, lat, valid, test_cmp;
   logic [9:0] dac, dout;
 
-  sar_ctrl dut (
-    .clk        (clk),
-    .rst_n      (rst_n),
-    .clk_lost   (clk_lost),
-    .dec_p      (dec_p),
-    .dec_n      (dec_n),
-    .test_en    (test_en),
-    .test_shift (test_shift),
-    .test_sdi   (test_sdi),
-    .smp_top    (smp_top),
-    .smp_in     (smp_in),
-    .pre_en     (pre_en),
-    .lat        (lat),
-    .dac        (dac),
-    .dout       (dout),
-    .valid      (valid),
-    .test_cmp   (test_cmp)
-  );
+  sar_ctrl dut (.*);
 
   // A second copy never sees rst_n, so clk_lost alone must make its
   // sequencer known. Its dout and test_cmp stay unknown.

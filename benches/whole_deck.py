@@ -30,9 +30,10 @@ def frame_start_ns(frame):
     return frame_edge_ns(frame, 0)
 
 
-def core_net(path, netlist=None):
+def core_net(path, text=None):
     """An inner net of comparator_core (block.net) as the simulated netlist names it; the extracted core is flat."""
-    text = Path(netlist or os.environ["SIGNOFF_NETLIST"]).read_text()
+    if text is None:
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
     block, net = path.split(".")
     flat = f"{block}_{net}"
     return flat if re.search(rf"\b{flat}\b", text) else path

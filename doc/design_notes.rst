@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note is a failure met while building the first cut, with the bench and corner that showed it, its cause and the fix. Figures are from the schematic.
+Each note is a failure met while building the converter, with the bench and corner that showed it, its cause and the fix. A figure before a fix comes from a `signoff sim` run of the named bench on the earlier netlists, and a figure after it from that bench's run in the CI runs that the README names, unless the note names another run. Figures are from the schematic up to the section on the drawn core, and from the extracted core after it.
 
 DAC and level shifters
 ----------------------

@@ -70,15 +70,8 @@ SUPPLIES_AND_BIAS = [
 ]
 
 
-def core_net(netlist, path):
-    """An inner net of comparator_core as the netlist names it; the extracted core is flat."""
-    block, net = path.split(".")
-    flat = f"{block}_{net}"
-    return flat if re.search(rf"\b{flat}\b", netlist) else path
-
-
 def flatten_core_probes(text, netlist):
-    return re.sub(r"\bxcore\.(x[a-z]+\.\w+)", lambda match: "xcore." + core_net(netlist, match[1]), text)
+    return re.sub(r"\bxcore\.(x[a-z]+\.\w+)", lambda match: "xcore." + whole_deck.core_net(match[1], netlist), text)
 
 
 def pwl(points):
@@ -248,7 +241,7 @@ def timing_deck(corner_env):
     """comparator_core on two arrays, pre_en and lat through the converter's buffers and up_shifters, two decisions
     at +1 mV and -1 mV, each with its DAC step at the falling edge that releases the settle timer."""
     netlist = Path(corner_env["SIGNOFF_NETLIST"]).read_text(errors="replace")
-    run = "xcore." + core_net(netlist, "xpreamp.run")
+    run = "xcore." + whole_deck.core_net("xpreamp.run", netlist)
     first, second = FIRST_EDGE, FIRST_EDGE + PERIOD
     fire_first, fire_second = first + PERIOD / 2, second + PERIOD / 2
     high, low = 0.5 + TIMING_INPUT / 2, 0.5 - TIMING_INPUT / 2
@@ -323,7 +316,7 @@ def timing_from(values):
 def base_deck(corner_env):
     """Operating points with the tail on and 300 mV across the inputs, one polarity each."""
     netlist = Path(corner_env["SIGNOFF_NETLIST"]).read_text(errors="replace")
-    run = "xcore." + core_net(netlist, "xpreamp.run")
+    run = "xcore." + whole_deck.core_net("xpreamp.run", netlist)
     half = SWITCHED_INPUT / 2
     lines = [
         "* rolsar preamplifier base current, pair switched",
