@@ -6,7 +6,7 @@ LEAVES := cap_array bp_driver drive_enable vref_switch input_tg top_switch pream
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics clean test convert plot plot-clock plot-layout plot-model thresholds crossings tester
+.PHONY: all netlists schematics clean test convert plot plot-duty plot-clock plot-layout plot-model thresholds crossings tester
 
 all: netlists cosim layout build/layout/comparator_core.spice build/layout/comparator_core.pex.spice
 
@@ -39,12 +39,14 @@ build/layout/comparator_core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) netlis
 	cat netlist/comparator_core.spice >> $@
 
 # The extraction that the benches simulate: signoff's own, with selft=0 put
-# back on every npn13G2 as the schematic has it. The kit's default self-heating
-# stalls the operating point at -40 C in the dummies, which carry no current.
+# back on every npn13G2 as the schematic has it, and without the 36 dummy
+# npn13G2 whose four terminals all sit on vss. The dummies carry no current and
+# no charge, and they cost about a tenth of each converter deck's time.
 build/layout/comparator_core.pex.spice: layout build/layout/comparator_core.spice
 	signoff extract layout/extract.toml > build/layout/extract.log 2>&1
-	sed -E 's/^(X[^ ]+ .* npn13g2 nx=1)$$/\1 selft=0/' build/extracted/comparator_core.spice > $@
+	sed -E -e '/^X[^ ]+ vss vss vss vss npn13g2 /d' -e 's/^(X[^ ]+ .* npn13g2 nx=1)$$/\1 selft=0/' build/extracted/comparator_core.spice > $@
 	@test "$$(grep -c 'npn13g2 nx=1 selft=0$$' $@)" = "$$(grep -ci ' npn13g2 ' $@)"
+	@test "$$(grep -ci ' npn13g2 ' $@)" = 64
 
 # CHECKS
 test: all
@@ -89,8 +91,13 @@ plot-clock: all
 	cd benches && python3 plot_clock_return.py ../build/plot-clock ../doc/plots/clock_return_tt.png
 
 plot: all
-	-signoff sim signoff/rolsar.toml converter --corner tt --out build/plot > build/plot.log 2>&1
-	cd benches && python3 plot_conversion.py ../build/plot ../doc/plots/conversion_tt.png below_512
+	-ROLSAR_CASES=below_512 signoff sim signoff/rolsar.toml converter --corner tt --out build/plot > build/plot.log 2>&1
+	cd benches && python3 plot_conversion.py ../build/plot ../doc/plots/conversion_tt.png below_512 tt
+
+# One conversion at the short low phase: 60% duty at ff_hot.
+plot-duty: all
+	-ROLSAR_CASES=duty60_code_594 signoff sim signoff/rolsar.toml converter --corner ff_hot --out build/plot-duty > build/plot-duty.log 2>&1
+	cd benches && python3 plot_conversion.py ../build/plot-duty ../doc/plots/conversion_duty60_ff_hot.png duty60_code_594 ff_hot
 
 # LOGIC
 # vlnggen names its library after a .v source only, and calls it .so for .sv

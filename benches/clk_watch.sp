@@ -22,7 +22,7 @@ vvcm vcm_source 0 1.5
 rvcm vcm_source vcm 500
 ibias 0 ibias 10u
 ribias ibias 0 10meg
-xbias ibias vcm nbias vcasc vdda 0 bias
+xbias ibias vcm nb_tail nb_keep nb_ramp nb_latch vcasc vdda 0 bias
 
 * CLOCK
 * The segments are in series and never overlap. The step holds the clock high
@@ -35,7 +35,7 @@ rclk clk_source clk_pad 50
 xclkbuf clk clk_pad vdd 0 sg13g2_buf_4
 
 * CELL AND LOAD
-xwatch clk nbias clk_lost vdd_watch 0 clk_watch
+xwatch clk nb_keep clk_lost vdd_watch 0 clk_watch
 xload lost_load clk_lost vdd 0 sg13g2_inv_1
 croute clk_lost 0 10f
 
@@ -44,9 +44,9 @@ croute clk_lost 0 10f
 * once with the sink on and once with the sink's gate at vss.
 vlow vlow 0 0
 vhigh vhigh 0 {vdd}
-xleak_h_on vlow nbias lost_h_on vdd_leak 0 clk_watch
+xleak_h_on vlow nb_keep lost_h_on vdd_leak 0 clk_watch
 xleak_h_off vlow 0 lost_h_off vdd_leak 0 clk_watch
-xleak_l_on vhigh nbias lost_l_on vdd_leak 0 clk_watch
+xleak_l_on vhigh nb_keep lost_l_on vdd_leak 0 clk_watch
 xleak_l_off vhigh 0 lost_l_off vdd_leak 0 clk_watch
 vhold_h_on xleak_h_on.cap_h 0 {0.6*vdd}
 vhold_h_off xleak_h_off.cap_h 0 {0.6*vdd}

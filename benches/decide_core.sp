@@ -14,11 +14,21 @@ rvcm vcm_source vcm 500
 
 * BIAS FROM KIT DEVICES
 * The core is judged alone, so its bias comes from kit devices set up as the
-* bias block sets them: nbias from a diode-connected 2 um / 2 um unit at 2 uA,
-* the cascode gate from a half cascode at 2 uA on a 150 kohm rppd to vcm.
-inbias vdda nbias 2u
-xunit nbias nbias 0 0 sg13_hv_nmos w=2u l=2u
-xfilter nbias 0 cap_cmim w=20e-6 l=20e-6
+* bias block sets them: each leg a diode-connected 2 um / 2 um unit at 2 uA
+* with its own decoupling, the cascode gate from a half cascode at 2 uA on a
+* 150 kohm rppd to vcm.
+inb_tail vdda nb_tail 2u
+xunit_tail nb_tail nb_tail 0 0 sg13_hv_nmos w=2u l=2u
+xdec_tail nb_tail 0 cap_cmim w=25e-6 l=25e-6
+inb_ramp vdda nb_ramp 2u
+xunit_ramp nb_ramp nb_ramp 0 0 sg13_hv_nmos w=2u l=2u
+xdec_ramp nb_ramp 0 cap_cmim w=15e-6 l=15e-6
+inb_latch vdda nb_latch 2u
+xunit_latch nb_latch nb_latch 0 0 sg13_hv_nmos w=2u l=2u
+xdec_latch nb_latch 0 cap_cmim w=25e-6 l=25e-6
+inb_keep vdda nb_keep 2u
+xunit_keep nb_keep nb_keep 0 0 sg13_hv_nmos w=2u l=2u
+xdec_keep nb_keep 0 cap_cmim w=10e-6 l=10e-6
 icasc vdda vcasc 2u
 xreplica vcasc vcasc shift 0 sg13_hv_nmos w=2u l=0.5u
 xshift shift vcm 0 rppd w=1e-6 l=95.6e-6 b=5
@@ -38,13 +48,11 @@ vsmp smp_top_source 0 pwl(0 {vdda} {t_release} {vdda} {t_release+1n} 0)
 rsmp smp_top_source smp_top 50
 ven pre_en_source 0 pwl(0 0 {t_enable} 0 {t_enable+1n} {vdda})
 ren pre_en_source pre_en 50
-venb pre_en_b_source 0 pwl(0 {vdda} {t_enable} {vdda} {t_enable+1n} 0)
-renb pre_en_b_source pre_en_b 50
 vlat lat_source 0 pwl(0 0 {t_fire} 0 {t_fire+1n} {vdda})
 rlat lat_source lat 50
 
 * COMPARATOR AND LOADS
-xcore top_p top_n pre_en pre_en_b lat dec_p dec_n nbias vcasc vdd vdda 0 comparator_core
+xcore top_p top_n pre_en lat dec_p dec_n nb_tail nb_keep nb_ramp nb_latch vcm vcasc vdd vdda 0 comparator_core
 xload_p load_p dec_p vdd 0 sg13g2_inv_1
 xload_n load_n dec_n vdd 0 sg13g2_inv_1
 

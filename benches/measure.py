@@ -166,3 +166,48 @@ def largest_difference(waves, pairs, start_s=0.0):
             raise MeasureError(f"v({high}) - v({low}) is not finite")
         worst = max(worst, float(difference.max()))
     return worst
+
+
+def crossings(time, wave, level, rising=True, start_s=0.0):
+    """Times at which a waveform passes a level in one direction, linearly interpolated, from start_s on."""
+    time, wave = np.asarray(time, dtype=float), np.asarray(wave, dtype=float)
+    if time.size < 2 or time.size != wave.size or not np.all(np.isfinite(wave)):
+        raise MeasureError("a waveform needs matching, finite time and value vectors")
+    above = wave > level
+    index = np.nonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))[0]
+    found = []
+    for i in index:
+        fraction = (level - wave[i]) / (wave[i + 1] - wave[i])
+        at = time[i] + fraction * (time[i + 1] - time[i])
+        if at >= start_s:
+            found.append(float(at))
+    return found
+
+
+def value_at(time, wave, at):
+    """A waveform's value at an instant inside its span, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at:.4g} s lies outside the waveform")
+    return float(np.interp(at, time, wave))
+
+
+def firing_gains(time, fire, amp_diff, top_diff, level, count):
+    """Preamplifier gain |amp_diff / top_diff| at each of the first count rising edges of the latch clock."""
+    edges = crossings(time, fire, level)
+    if len(edges) < count:
+        raise MeasureError(f"{len(edges)} firing edges found, {count} expected")
+    gains = []
+    for at in edges[:count]:
+        residue = value_at(time, top_diff, at)
+        if residue == 0:
+            raise MeasureError(f"no residue at the firing edge at {at:.4g} s")
+        gains.append(abs(value_at(time, amp_diff, at) / residue))
+    return gains
+
+
+def largest_spread(values):
+    """Largest minus smallest of the values."""
+    if not values:
+        raise MeasureError("no values to spread")
+    return max(values) - min(values)

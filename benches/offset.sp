@@ -1,91 +1,142 @@
-* rolsar comparator offset, one mismatch sample
+* rolsar comparator offset at the last bit of a conversion, one mismatch sample
 
 .include ../netlist/comparator_core.spice
 
 .param vdda=3.3 vdd=1.2
-.param vin_diff=0
-.param t_release=10n t_step=14n t_enable=16n t_fire=57.7n
 
-* SUPPLIES AND BIAS
-vvdda vdda 0 {vdda}
-vvdd vdd 0 {vdd}
-vvcm vcm_source 0 1.5
-rvcm vcm_source vcm 500
-ibias 0 ibias 10u
-ribias ibias 0 10meg
-xbias ibias vcm nbias vcasc vdda 0 bias
-
-* INPUT AND TOP PLATES
-* The differential input reaches the bottom plates after the top plates are
-* released, so the comparator sees it through the top-plate capacitance.
-vinput_p input_p_source 0 pwl(0 0.5 {t_step} 0.5 {t_step+1n} {0.5+vin_diff/2})
-vinput_n input_n_source 0 pwl(0 0.5 {t_step} 0.5 {t_step+1n} {0.5-vin_diff/2})
-rinput_p input_p_source bottom_p 1k
-rinput_n input_n_source bottom_n 1k
-xarray_p top_p bottom_p cap_cmim w=2u l=2u m=1025
-xarray_n top_n bottom_n cap_cmim w=2u l=2u m=1025
-xreset_p top_p smp_top vcm 0 sg13_hv_nmos w=10u l=0.45u ng=2
-xreset_n top_n smp_top vcm 0 sg13_hv_nmos w=10u l=0.45u ng=2
-
-* CONTROLS
-vsmp smp_top_source 0 pwl(0 {vdda} {t_release} {vdda} {t_release+1n} 0)
-rsmp smp_top_source smp_top 50
-ven pre_en_source 0 pwl(0 0 {t_enable} 0 {t_enable+1n} {vdda})
-ren pre_en_source pre_en 50
-venb pre_en_b_source 0 pwl(0 {vdda} {t_enable} {vdda} {t_enable+1n} 0)
-renb pre_en_b_source pre_en_b 50
-vlat lat_source 0 pwl(0 0 {t_fire} 0 {t_fire+1n} {vdda})
-rlat lat_source lat 50
-
-* COMPARATOR AND LOADS
-xcore top_p top_n pre_en pre_en_b lat dec_p dec_n nbias vcasc vdd vdda 0 comparator_core
-xload_p load_p dec_p vdd 0 sg13g2_inv_1
-xload_n load_n dec_n vdd 0 sg13g2_inv_1
+.include sequence.inc
 
 .control
-save top_p top_n xcore.xlatch.regp xcore.xlatch.regn
+set num_threads=1
+save top_p top_n lat xcore.xlatch.regp xcore.xlatch.regn
+set step = 1n
+set edge = 8.192e-3
 
 * THRESHOLD SEARCH
-* Nine halvings of +-8.192 mV leave a 32 uV bracket. The side on which the
-* latch regeneration nodes part gives the decision.
-set low = -8.192e-3
-set high = 8.192e-3
-repeat 9
-  let middle = ($low + $high) / 2
-  set middle = $&middle
-  alterparam vin_diff = $middle
+* Only the last trial moves, so every run has the same history. regn - regp
+* at the end of the latch window is linear in the input over +-2 mV, and its
+* zero lies within 0.05 mV of the threshold of the finished decision, so
+* secant steps on it settle in two or three runs. The second duty starts
+* from the first one's threshold and slope. The top-plate differential
+* follows the last trial linearly and is taken at the threshold along the
+* same secant.
+setplot const
+let offsets = vector(2)
+let searches = vector(2)
+set slot = 0
+set start = 0
+set first_step = 1m
+set known_slope = 0
+set known_top_slope = 0
+foreach duty 40 60
+  let fraction = $duty / 100
+  alterparam duty = $&fraction
   reset
-  tran 0.1n 62n
-  let last = length(time) - 1
-  let regen = v(xcore.xlatch.regn) - v(xcore.xlatch.regp)
-  if regen[last] gt 0
-    set high = $middle
-  else
-    set low = $middle
-  end
-end
+  let lat_pulse = @vlat[pulse]
+  let level = lat_pulse[2] + 9 * lat_pulse[6] - 1n
+  set t_last = $&level
+  let level = lat_pulse[2] + 9 * lat_pulse[6] + 3n
+  set t_stop = $&level
+  let level = 0.5 * lat_pulse[1]
+  set lat_half = $&level
+  let level = lat_pulse[1] - 0.5
+  set regen_start = $&level
+  set trial = $start
+  set runs = 0
+  set found = 0
+  while $found eq 0
+    alterparam last_trial = $trial
+    reset
+    tran $step $t_stop
+    if time[length(time) - 1] lt $t_stop - 1p
+      echo "search run stopped short of the last firing"
+      quit 1
+    end
+    let fire_at = 0
+    let window_end = 0
+    let top_at_fire = 0
+    let parted = 0
+    let top_diff = v(top_n) - v(top_p)
+    let regen = 0.5 * (v(xcore.xlatch.regp) + v(xcore.xlatch.regn))
+    let split = v(xcore.xlatch.regn) - v(xcore.xlatch.regp)
+    meas tran fire_at when v(lat)=$lat_half rise=1 td=$t_last
+    meas tran window_end when regen=$regen_start fall=1 td=$t_last
+    meas tran top_at_fire find top_diff at=$&fire_at
+    meas tran parted find split at=$&window_end
+    if fire_at le 0 or window_end le fire_at or top_at_fire eq 0
+      echo "no firing or latch window in the search"
+      quit 1
+    end
+
+* NEXT TRIAL
+* A secant step that points the wrong way or exceeds 2 mV is replaced by a
+* fixed step towards the threshold. The search ends once the step is under
+* 0.5 mV, or 0.25 mV on the slope of the other duty.
+    let toward = $first_step
+    if parted lt 0
+      let toward = -$first_step
+    end
+    let next = $trial + toward
+    let slope = $known_slope
+    let top_slope = $known_top_slope
+    let settle = 0.25m
+    if $runs gt 0
+      let slope = (parted - $parted_before) / ($trial - $trial_before)
+      let top_slope = (top_at_fire - $top_before) / ($trial - $trial_before)
+      let settle = 0.5m
+    end
+    if slope lt 0
+      let guess = $trial - parted / slope
+      if abs(guess - $trial) lt 2m
+        let next = guess
+      end
+      if abs(next - $trial) lt settle
+        set found = 1
+        let threshold = top_at_fire + (next - $trial) * top_slope
+        set known_slope = $&slope
+        set known_top_slope = $&top_slope
+      end
+    end
+    set trial_before = $trial
+    set parted_before = $&parted
+    set top_before = $&top_at_fire
+    set trial = $&next
+    let count = $runs + 1
+    set runs = $&count
 
 * BRACKET EDGE
-* A sample whose threshold lies beyond the bracket would end at its edge and
-* read as +-8.2 mV, so such a run prints no figure and fails.
-if $low le -8.192e-3
-  echo "offset search ended at the lower bracket edge"
-  quit 1
-end
-if $high ge 8.192e-3
-  echo "offset search ended at the upper bracket edge"
-  quit 1
+* A sample whose threshold lies beyond the search range would end at its
+* edge, so such a run prints no figure and fails, as does one that does not
+* settle in eight runs.
+    if abs(next) ge $edge
+      echo "offset search left the range of +-$edge V"
+      quit 1
+    end
+    if $runs ge 8 and $found eq 0
+      echo "offset search did not settle"
+      quit 1
+    end
+  end
+  let offsets[$slot] = threshold
+  let searches[$slot] = $runs
+  set start = $trial
+  set first_step = 0.5m
+  let next = $slot + 1
+  set slot = $&next
 end
 
 * OFFSET
-* The top-plate differential at the firing edge, at the threshold found.
-let middle = ($low + $high) / 2
-alterparam vin_diff = $&middle
-reset
-tran 0.1n 62n
-let top_diff = v(top_p) - v(top_n)
-meas tran threshold find top_diff at=57.7n
-let offset_mv = 1e3 * threshold
+* The comparator input (inp - inn) at which the last decision turns, at the
+* duty with the larger offset.
+let offset_duty40_mv = 1e3 * offsets[0]
+let offset_duty60_mv = 1e3 * offsets[1]
+let offset_mv = offset_duty40_mv
+if abs(offset_duty60_mv) gt abs(offset_duty40_mv)
+  let offset_mv = offset_duty60_mv
+end
+echo "search runs $&searches"
+print offset_duty40_mv
+print offset_duty60_mv
 print offset_mv
 .endc
 

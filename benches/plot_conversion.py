@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 import whole_deck as wd
-from measure import read_raw
+from measure import crossings, read_raw
 
 
 def plot(raw_path, image_path, title):
@@ -48,7 +48,7 @@ def plot(raw_path, image_path, title):
         for fire in fires:
             axis.axvline(fire, color="0.85", lw=0.5, zorder=0)
         axis.tick_params(labelbottom=axis is axes[3])
-    axes[0].set_title(f"One conversion at tt, {title} (extracted comparator core)", fontsize=9)
+    axes[0].set_title(f"One conversion, {title} (extracted comparator core)", fontsize=9)
     axes[0].set_xlim(wd.frame_start_ns(0), wd.frame_start_ns(1))
     axes[3].set_xlabel("time (ns)")
 
@@ -69,11 +69,58 @@ def plot(raw_path, image_path, title):
     figure.savefig(image_path, dpi=90)
 
 
-TITLES = {"below_512": "input 0.25 LSB below the threshold of code 512"}
+def plot_conducting(raw_path, image_path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    waves = read_raw(raw_path)
+    time = waves["time"] * 1e9
+    run_wave = next(waves[name] for name in ("v(xana.xcomp.xpreamp_run)", "v(xana.xcomp.xpreamp.run)") if name in waves)
+    vdda = run_wave.max()
+    run = run_wave > 0.5 * vdda
+    lat = waves["v(xana.lat_a)"]
+    releases = crossings(waves["time"], run_wave, 0.5 * vdda)
+    fires = crossings(waves["time"], lat, 0.5 * vdda)
+    drop = (vdda - 0.5 * (waves["v(xana.xcomp.amp_p)"] + waves["v(xana.xcomp.amp_n)"])) * 1e3
+    amp = (waves["v(xana.xcomp.amp_p)"] - waves["v(xana.xcomp.amp_n)"]) * 1e3
+    residue = (waves["v(xana.top_n)"] - waves["v(xana.top_p)"]) * 1e3
+
+    figure, axes = plt.subplots(4, 1, figsize=(7, 7), sharex=True, layout="constrained",
+                                gridspec_kw={"height_ratios": [0.6, 1, 1, 1]})
+    axes[0].plot(time, waves["v(clk)"], lw=0.8, label="clk")
+    axes[0].plot(time, lat / vdda * waves["v(clk)"].max(), lw=0.8, label="lat (scaled)")
+    axes[0].set_ylabel("V")
+    axes[0].legend(loc="upper right", fontsize=7)
+    axes[1].plot(time, drop, lw=0.8)
+    axes[1].set_ylabel("outputs' CM\nbelow vdda (mV)")
+    axes[2].plot(time, amp, lw=0.8)
+    axes[2].set_ylabel("preamp out (mV)")
+    axes[2].set_ylim(-120, 120)
+    axes[3].plot(time, residue, lw=0.8)
+    axes[3].set_ylabel("residue (mV)")
+    axes[3].set_ylim(-20, 20)
+    for axis in axes[1:]:
+        axis.fill_between(time, 0, 1, where=run, transform=axis.get_xaxis_transform(), color="C2", alpha=0.15, lw=0)
+    for start in releases:
+        after = [fire for fire in fires if fire > start]
+        if after:
+            axes[1].annotate(f"{(after[0] - start) * 1e9:.0f} ns", ((start + after[0]) * 0.5e9, 0.92),
+                             xycoords=("data", "axes fraction"), ha="center", fontsize=6)
+    axes[0].set_title(f"One conversion, {title} (extracted comparator core); shaded: pair conducting", fontsize=9)
+    axes[0].set_xlim(wd.frame_start_ns(0), wd.frame_start_ns(1))
+    axes[3].set_xlabel("time (ns)")
+    figure.savefig(image_path, dpi=90)
+
+
+TITLES = {"below_512": "input 0.25 LSB below the threshold of code 512",
+          "duty60_code_594": "centre of code 594, 60% duty"}
 
 if __name__ == "__main__":
     folder, image, case = Path(sys.argv[1]), sys.argv[2], sys.argv[3]
+    corner = sys.argv[4] if len(sys.argv) > 4 else "tt"
     found = sorted(folder.glob(f"**/{case}/wave.raw"))
     if not found:
         sys.exit(f"no wave.raw for {case} under {folder}")
-    plot(found[0], image, TITLES.get(case, case.replace("_", " ")))
+    title = f"{corner}, {TITLES.get(case, case.replace('_', ' '))}"
+    (plot_conducting if case.startswith("duty") else plot)(found[0], image, title)

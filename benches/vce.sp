@@ -23,7 +23,7 @@ vvcm vcm_source 0 1.5
 rvcm vcm_source vcm 500
 ibias 0 ibias 10u
 ribias ibias 0 10meg
-xbias ibias vcm nbias vcasc vdda 0 bias
+xbias ibias vcm nb_tail nb_keep nb_ramp nb_latch vcasc vdda 0 bias
 
 * TOP PLATES
 * The bottom plates track the input, take the trial code at t_step and go
@@ -44,14 +44,12 @@ vsmp smp_top_source 0 pwl(0 {vdda} {t_release} {vdda} {t_release+1n} 0 {t_track}
 rsmp smp_top_source smp_top 50
 ven pre_en_source 0 pwl(0 0 {t_enable} 0 {t_enable+1n} {vdda} {t_track} {vdda} {t_track+1n} 0)
 ren pre_en_source pre_en 50
-venb pre_en_b_source 0 pwl(0 {vdda} {t_enable} {vdda} {t_enable+1n} 0 {t_track} 0 {t_track+1n} {vdda})
-renb pre_en_b_source pre_en_b 50
 vlat lat_source 0 pwl(0 0 {t_fire} 0 {t_fire+1n} {vdda} {t_fire+period/2} {vdda} {t_fire+period/2+1n} 0
 + {t_fire+period} 0 {t_fire+period+1n} {vdda} {t_fire+1.5*period} {vdda} {t_fire+1.5*period+1n} 0)
 rlat lat_source lat 50
 
 * COMPARATOR AND LOADS
-xcore top_p top_n pre_en pre_en_b lat dec_p dec_n nbias vcasc vdd vdda 0 comparator_core
+xcore top_p top_n pre_en lat dec_p dec_n nb_tail nb_keep nb_ramp nb_latch vcm vcasc vdd vdda 0 comparator_core
 xload_p load_p dec_p vdd 0 sg13g2_inv_1
 xload_n load_n dec_n vdd 0 sg13g2_inv_1
 

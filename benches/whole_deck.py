@@ -65,7 +65,7 @@ def pwl(points, start=0, vdd_name="vdd"):
     return "pwl(" + " ".join(text) + ")"
 
 
-def deck(title, inputs, logic_inputs, stop_ns, measures, saves, clock=None):
+def deck(title, inputs, logic_inputs, stop_ns, measures, saves, clock=None, duty=0.5):
     """A whole-converter deck: analog blocks as transistors, sar_ctrl through d_cosim, kit cells between."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vinp, vinn = inputs
@@ -93,7 +93,7 @@ def deck(title, inputs, logic_inputs, stop_ns, measures, saves, clock=None):
         "ribias vdda ibias 10meg",
         "",
         "* CLOCK AND CONTROL PINS",
-        f"vclk clk_s 0 {clock or pulse_clock()}",
+        f"vclk clk_s 0 {clock or pulse_clock(duty)}",
         "rclk clk_s clk_pad 50",
         "xclkbuf clk_pad clk vdd 0 clk_buffer",
     ]
@@ -159,8 +159,9 @@ def drive_gap_ns(values):
     return 1e9 * measure.break_before_make([values[name] for name in SWITCH_OFF], [values[name] for name in DRIVER_ON])
 
 
-def pulse_clock():
-    return f"pulse(0 {{vdd}} {CLOCK_DELAY_NS}n 1n 1n {PERIOD_NS / 2 - 1:.4f}n {PERIOD_NS:.4f}n)"
+def pulse_clock(duty=0.5):
+    """The clock source with 1 ns edges; duty is the high time over the period, taken between the edges' middles."""
+    return f"pulse(0 {{vdd}} {CLOCK_DELAY_NS}n 1n 1n {duty * PERIOD_NS - 1:.4f}n {PERIOD_NS:.4f}n)"
 
 
 OUTPUTS = ["test_cmp", "valid", *(f"dout{bit}" for bit in range(9, -1, -1)), *(f"dac{bit}" for bit in range(9, -1, -1)),
@@ -201,8 +202,10 @@ def run_all(decks, folder):
                                   stderr=subprocess.STDOUT)
         return name, done.returncode, (path / "run.log").read_text(errors="replace")
 
-    # signoff runs the corners of a bench side by side, so each takes half the cores.
-    workers = max(1, min(len(decks), int(os.environ.get("ROLSAR_JOBS", (os.cpu_count() or 2) // 2))))
+    # signoff runs the three corners of a bench side by side, next to its other
+    # benches, so each corner takes a quarter of the cores. More decks at once
+    # only slow each other down.
+    workers = max(1, min(len(decks), int(os.environ.get("ROLSAR_JOBS", (os.cpu_count() or 2) // 4))))
     with ThreadPoolExecutor(workers) as pool:
         return list(pool.map(one, decks.items()))
 

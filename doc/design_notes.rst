@@ -220,3 +220,110 @@ Settle timer slower on the extracted core
 
 Offset estimates on the extracted core
    The 30-sample offset sigma went from 0.83, 0.61 and 1.16 mV on the schematic to 0.65, 0.48 and 0.93 mV on the extracted core. The extraction splits and orders the devices differently, so each seeded sample draws a different set of device mismatches, and a 30-sample estimate scatters by about 13%. The fall was not investigated further.
+
+Input leakage while tracking
+   While the converter tracks, the bottom-plate drivers are in high impedance with the gates of their sg13_lv NMOS pull-downs at 0 V, and at ff_hot those pull-downs leak from the bottom plates. The current flows through input_tg and the 1 kohm source, so each input was sampled below its source level, and the model had no such term. The model now has a leakage deck (model/parameters.py), which holds the input of one tracking DAC side at 0 to 1.0 V in 10 mV steps and reads the current drawn. At ff_hot the side draws 590 nA at 1.0 V and 356 nA at 0.5 V, while at 0 V its drivers' PMOS push 40 nA into the pin. A copy of the side behind 1 kohm in the same deck puts its pin 0.59 mV below the source at 1.0 V and 40 uV above it at 0 V, so the leakage pulls both ends of the range towards mid-scale. The model samples v_in - R_s I_leak(v_in) on each input with R_s = 1 kohm, the datasheet's source, and the deck fails when the copy's pin does not move by that amount. The centres of codes 12 and 1012 now reach the top plates 0.55 mV above and 0.56 mV below their earlier levels, 0.29 LSB at the input. At tt the side draws 1.1 nA at 1.0 V. In `signoff sim` runs at ff_hot on the schematic core, the converter bench's eight code-centred inputs (ROLSAR_CASES) converted to their own codes, and the model gives the same codes with parameters from the model bench at that corner. The bottom plates sit a further 21 uV below the pin at 1.0 V, across input_tg, which the model leaves out. These figures were taken with the single 8 um sg13_lv pull-down. The stacked pull-down that followed (note "Input leakage through the drivers" below) leaks about 17 times less, and the deck measures whatever the drivers leak at its corner.
+
+Both duty limits
+----------------
+
+These notes come from holding every bit at 40% and 60% clock duty. Unless a note names another run, its figures come from scratch runs of the converter bench on the schematic core (`signoff sim ... converter --schematic`, a few decks chosen with ROLSAR_CASES).
+
+Codes one high at ff_hot, the cause
+   The first release read six code-centred inputs one code high at ff_hot, and at 60% duty the centre of code 594 read 599. The code-12 and code-594 decks of the first release were run again at ff_hot on its extracted core, with its clock at 50% and 60% duty, with nbias held by an ideal source at 0.706 V, with the tail's off switches driven from an ideal level of 1.5 V (so that the tail node parks near its running level), and with both:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Deck
+        - As built
+        - nbias held
+        - Tail parked
+        - Both
+      * - code 12, 50%
+        - 13
+        - 13
+        - 13
+        - 13
+      * - code 12, 60%
+        - 17
+        - 13
+        - 13
+        - 13
+      * - code 594, 50%
+        - 595
+        - 594
+        - 594
+        - 594
+      * - code 594, 60%
+        - 599
+        - 595
+        - 595
+        - 594
+
+   The sagging bias and the tail node's slew from near vdda together cause the 60% failures and the one-code error at code 594. They do not explain code 12, which still read 13 with both removed. At the sampling instant of the code-12 deck the vinn pin sat 0.58 mV below its source while vinp was within 0.01 mV, which is the bottom-plate drivers' NMOS leakage through the 1 kohm source (next note). The rest, about 0.35 mV at the last bit, is of the size of the model's base-charge term over the six large negative residues, and was not separated further. The note "Codes one high at ff_hot on the extracted core" above blamed the array's base-to-collector coupling, and this experiment does not support that as the main cause.
+
+Input leakage through the drivers
+   At ff_hot each bp_driver's 8 um sg13_lv pull-down leaked 54 nA with a bottom plate at 1.0 V while the converter tracked, 0.59 uA a side. A stack of the 24 um sg13_lv switch over an 80 um / 0.45 um sg13_hv NMOS leaks 3.2 nA and has 113 ohm at ss_cold (105 ohm before). driver_tau_ns stayed at 0.687 ns at ss_cold. The gate drivers were widened for the 110 fF of switch gates. With the new drivers the centres of codes 12 and 1012 convert exactly at ff_hot at 40% duty, where they read 13 and 1011 with the old ones.
+
+Tail node parked at vdda
+   The tail's off switches pulled the tail node to vdda less a threshold, about 2.3 V, and on each release 8 uA had to slew it to about 0.9 V before the pair conducted. The off switches are replaced by one dump device from vdda whose gate is at vcm while run is low and at vss while it is high. The tail then parks 0.14 V (ss_cold) to 0.20 V (ff_hot) below its running level (operating points of the preamp with the tail dumped and running), so the pair conducts as soon as run rises. At 60% duty and ff_hot the gain at firing of the last two bits went from 1.4 to 2.1 to 8.9.
+
+One bias node for every consumer
+   nbias fed the tail, the latch limiter, the ramp sink and the keep-alive sinks through 100 kohm against 0.6 pF, and every switching drain kicked it. It sagged from 0.706 to 0.670 V over a conversion at ff_hot and 60% duty, and the settle timer's release crept from 15.5 to 21 ns. Each consumer now has a 2 uA diode leg of its own from a PMOS mirror, with its own cap_cmim to vss. The release comes 8.5 ns after each falling edge with a spread of 0.59 ns over the ten bits at ff_hot. The tail current moves by about 1% while the pair conducts. The 4% dip at each firing falls after the decision, while the tail turns off.
+
+Tail current dip at release
+   With a 0.94 pF decoupling cap on the tail's leg the probe current dipped by 2.1% at the instant of each release at ss_cold and 40% duty, where the tail node is switched from the dump to the pair. The tail's cap is now 1.8 pF.
+
+Noise at the last bit
+   Taken at the last firing of a conversion sequence at 60% duty, the gain at firing at ff_hot is about 7.5 against an A_0 of 11.3, and the noise estimate is about 103 uV (preamplifier 96 uV, latch 38 uV), over the 80 uV project row and the 100 uV stretch. The pair integrates for about 21 ns there, and for a single-pole preamplifier released from balance the input-referred noise at a fixed integration time t falls only with gm t, whatever the load. Three attempts were recorded with `signoff sim signoff/rolsar.toml noise --corner ff_hot --schematic`:
+
+   - The tail parked and each bias consumer on its own leg: 102.7 uV.
+   - The keep-alive sinks raised from about 0.2 to 2 uA, so that the cascodes stay biased while the tail is off and the collectors need not slew at release: the release-to-conduction delay fell from 8.4 to 5.7 ns, the gain at firing did not move (7.51), and the sinks' own noise raised the estimate to 110.1 uV.
+   - A 12 uA tail (MT with six units): 80.7 uV, with a gain at firing of 11.4. In the converter at ff_hot (schematic core) the input 0.25 LSB below the threshold of code 13 then read 13, and the centre of code 1012 at 40% duty read 1011, because the base charge of the large early residues grows with the tail current times the integration time, as the noise falls with it.
+
+   The 8 uA tail is kept, and the row stays open with its figure. A tail current that is small for the large residues of the early bits and large for the last bits, or an integration window that does not grow with the low phase at 40% duty, would separate the two.
+
+Output common mode kicked above vdda
+   When lat falls, the latch's input-pair drains jump to vdda and kick both preamplifier outputs up through the pair's gate capacitance, to 3.53 to 3.64 V at tt and 4.07 V at ff_hot (noise bench on the schematic core). The equalisers only short the outputs to each other, so the outputs then started each integration 0.2 to 0.4 V above their rest level, and the common mode took 12 to 16 ns after release to fall by a tenth of its settled drop. Two PMOS (MRSP, MRSN) now hold each output at vdda while run is low, and the delay is about 8 ns at ff_hot. The rest is the collectors, which the keep-alive sinks hold about 0.1 V above their running level, and the outputs' own RC.
+
+Release later after each decision than at the MSB
+   On the extracted core the settle timer released the pair 12.5 ns after f1 and 14.2 ns after every later falling edge at tt (converter decks of code 594 at 50% and 60% duty), a spread of 1.8 ns. At the MSB the ramp starts when pre_en rises, and at the later bits when done falls, which comes after lat has fallen and the latch has reset. The ramp's hold is now a NAND of done and lat, so every bit's ramp starts as lat falls (the same clock edge through an equal up_shifter). On the schematic core the spread fell from 0.59 ns to 0.01 to 0.09 ns at tt and ss_cold.
+
+Ramp capacitor for the drawn wiring
+   The drawn ramp node carries about 19 fF of wiring against the 14 fF of CR that it was sized for on the schematic, which set the release 14 to 15 ns after the falling edge on the extracted core and left 20 ns to integrate at 60% duty. CR is now 2.4 um square (about 9 fF).
+
+Dummy npn13G2 in the simulated extraction
+   The 36 dummies of the npn array have all four terminals on vss, carry no current, and cost about a tenth of each converter deck's analysis time (143 s against 162 s for one conversion at tt). The build leaves them out of its copy of the extraction, as LVS does.
+
+Core drawn again
+----------------
+
+These notes come from drawing the core again for the preamplifier's park circuit (MDUMP, MPKP and MPKN in place of MOFF1, MOFF2, MRBP and MRBN) and its split bias ports, and from the repairs that the first drawing's extraction called for. Wiring figures are Magic's, from ``signoff extract layout/extract.toml``, with every coupling of a net summed (layout/coupling.py).
+
+Base lines beside collector lines
+   In the npn array each base line ran 0.31 um from the next row's far collector line, which coupled inp to coln and inn to colp by 39.2 fF, and the mirrored straps put each base 7.8 fF on its own collector. The bases are now strapped on the left of the array and the collectors on the right, so no base line or strap meets a collector strap, and a vss line on metal2 lies over the substrate ring at every row boundary. Each base now couples 0.54 fF to its own collector and less than 0.01 fF to the other. The bases carry 130.97 and 130.84 fF (117.75 and 117.80 fF before), the rise being the shields. The collector lines still run side by side in every row, and with the straps also side by side colp and coln first shared 53.6 fF. The lines are now 1.2 um apart and the straps 1.5 um, which leaves 34.7 fF (38 fF before).
+
+Substrate ring without metal
+   The array's substrate contacts were 72 islands under the dummies, tied to nothing but the dummies. The shared ring is now contacted along every row and column boundary and all round the array, with a metal1 grid on it, via1 up to the row shields and a metal2 spine to the channel's shield and vss tracks. Every dummy's collector, base and emitter are shorted down to the grid.
+
+Unequal drains in the latch's cross-coupled pairs
+   The NMOS pair was drawn A BB A and the PMOS pair ABBA, so regp took two unshared end drains and regn one shared drain (NMOS 1.36 against 0.76 um^2, PMOS with the reset switch 1.70 against 1.10 um^2). Each device now has its two fingers around one shared drain, mirrored about the axis, with an end dummy at each end of every matched row. regp and regn both get 0.76 um^2 of NMOS drain and 1.10 um^2 of PMOS drain, and carry 14.23 and 14.09 fF of wiring.
+
+Dummies kept by LVS
+   The first end dummies of the input pair and the cross-coupled NMOS had their gates on vss and their diffusions on the row's source, and LVS counted three sg13_hv_nmos more than the schematic. It drops a dummy only when all its terminals are on one net, so each NMOS dummy is now wholly on its row's source (src, xp or xn), and each PMOS dummy on vdda.
+
+Output shield only a stub
+   The vss shield track under outn was drawn only as far as its landings, which were both at the left end, so it was 0.7 um long. It now spans the outputs' tracks, and the vcasc track over outp spans as far. amp_p and amp_n carry 42.19 and 41.07 fF.
+
+Collector risers landing on each other
+   With both collector straps on the right, 0.9 um apart, the first LVS of the new preamp found colp and coln joined. The colp riser's landing had moved sideways off a metal4 stub onto the coln riser. A riser now keeps clear of the metal5 of earlier risers of other nets, coln is lifted first, and a landing may move up to 6.4 um.
+
+Old instances in the top cell
+   The top-cell script loaded the saved comparator_core.mag and cleared it with ``erase *``, which leaves subcell instances in place. With the preamp 2 um taller, the latch and the down shifter were placed twice, 2 um apart, and LVS found lat, vdd, vdda, vss, dec_p and dec_n on one net. The script now deletes the saved cell before drawing.
+
+MDUMP widened during drawing
+   MDUMP went from 2 to 4 um in the schematic while the core was drawn, and LVS reported W=4 against W=2. Every size of the preamp is now one entry of a table at the top of layout/preamp.tcl.
+
+Settle timer wiring
+   The ramp and run nodes carried 21 and 23 fF of wiring. The run track had pre_en and done beside it (7.4 and 6.2 fF), so it now has an empty track on either side, and the timer's PMOS lead the upper row, next to its NMOS at the end of the lower row. ramp and run carry 18.4 and 20.9 fF.

@@ -152,3 +152,58 @@ The first cut was read as a designer reads it: leaf netlists, the levels above t
      - Six whole-converter clock_stop decks and six forced-code decks would add about 54 CPU-minutes to CI.
      - The stopped-clock rows run on the clock path alone, the return of the clock is one deck a phase at tt, and codes 0 and 1023 are extra frames of the existing test-mode decks.
      - CI wall time in the README.
+
+Review of the first release
+---------------------------
+
+The first release was read with a clean-clone CI run, the leaf netlists, the benches, the layout scripts with the extracted core, the model and the datasheet. The converter decks were run again with the clock's high time at 40% and 60% of the period, which the datasheet allows. The cases below were closed in the next round of work. E3 to E5 and A2 to A4 belong to the power order, the reset release and the records, and are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - E1
+     - high
+     - At 60% duty the pair conducted for almost none of its window from bit 7 on, and the centre of code 594 read 599 at ff_hot and 596 at tt. The tail node parked near vdda while off, and nbias sagged through a conversion.
+     - A dump device parks the tail node just below its running level, each consumer of the bias has a decoupled leg of its own, and the stacked driver pull-downs cut the input leakage.
+     - converter rows duty_limits (centres of codes 12, 594 and 1012 at 40% and 60%, every corner), late_thresholds (codes 595 and 13), last_bit_gain, tail_current and release_spread. The noise bench prints the delay from release to conduction at every bit.
+   * - E2
+     - high
+     - The noise, offset and decide benches fired the latch once from an undisturbed bias with the MSB's timing, so they reported a gain that the later bits did not have.
+     - The noise and offset benches fire a whole conversion sequence at 40% and 60% duty and take the gain, noise and offset at the last firing, the worse duty counting.
+     - noise, noise_margin and offset_sigma rows; last_bit_gain compares the converter's last two bits with the noise bench's gain.
+   * - E6
+     - medium
+     - At ff_hot the drivers' NMOS leakage pulled the vinn pin by 0.58 mV through the 1 kohm source while tracking, a sampled error that the model lacked.
+     - The pull-down is a stack over an sg13_hv NMOS (54 nA to 3.2 nA a driver at 1.0 V), and the model takes the leakage measured at its corner.
+     - model_exact (model_diff_lsb 0) at every corner; the model bench's leakage deck.
+   * - L1
+     - medium
+     - Each base line ran 0.31 um from the opposite collector line in the npn array, 39.2 fF from inp to coln.
+     - Bases strapped on one side of the array and collectors on the other, with a vss line at every row boundary: 0.54 fF from each base to its own collector and under 0.01 fF to the other.
+     - Extracted coupling in the README and design notes (layout/coupling.py on the extraction).
+   * - L2
+     - high
+     - The npn array's substrate ring had no metal tie.
+     - The substrate ring is contacted all round and at every row and column boundary, with a metal grid joined to vss, and every dummy is shorted to it.
+     - DRC and LVS in signoff/comparator_core.toml; layout plot.
+   * - L3
+     - medium
+     - The latch's cross-coupled pairs gave regp more drain junction than regn, and no matched row had end dummies.
+     - Each cross-coupled device has its two fingers around one shared drain, mirrored about the axis (0.76 and 1.10 um^2 on both sides), with end dummies on every matched row.
+     - Extracted junctions in the design notes.
+   * - L4
+     - low
+     - The preamp's output shield was a 0.7 um stub, though its comment said that a shield runs under outn.
+     - The vss shield under outn spans the outputs' tracks, and the vcasc track over outp spans as far.
+     - layout/preamp.tcl.
+   * - A1
+     - medium
+     - The noise row took the latch's noise from the schematic latch with ideal 10 kohm loads.
+     - The noise bench holds a second extracted comparator_core in its integration phase and takes the latch's noise from it.
+     - noise and noise_margin rows.

@@ -293,8 +293,11 @@ proc finish {name} {
     select top cell
     drc catchup
     puts "$name: magic drc errors [drc list count total]"
-    save [file join $out $name.mag]
-    gds write [file join $out $name.gds]
+    set here [pwd]
+    cd $out
+    save $name
+    gds write $name.gds
+    cd $here
     puts "$name: [box values]"
 }
 
@@ -309,21 +312,21 @@ reset_cell latch 7.3
 array set glev {
     lim,nbias 0
     ck,lat 0
-    in,inp 0 in,inn 1
-    nx,regn 0 nx,regp 1
+    in,inp 0 in,inn 1 in,src 2
+    nx,regn 0 nx,regp 1 nx,xp 2 nx,xn 2
     ni,regp 0 ni,regn 0 ni,outp 0 ni,outn 0 ni,regp_b 1 ni,regn_b 1
     pi,regp 0 pi,regn 0 pi,outp 0 pi,outn 0 pi,regp_b 1 pi,regn_b 1
-    px,regp 0 px,regn 1
+    px,regp 0 px,regn 1 px,vdda 2
     rs,lat 0
 }
 array set slev {
     lim,vss 0 lim,lim 1
     ck,src 0 ck,lim 1
     in,xp 0 in,src 1 in,xn 2
-    nx,xp 0 nx,regp 1 nx,regn 2 nx,xn 3
+    nx,xp 0 nx,xn 0 nx,regp 1 nx,regn 1
     ni,vss 0 ni,regp_b 1 ni,outp 1 ni,done 1 ni,outn 1 ni,regn_b 1
     pi,vdda 0 pi,regp_b 1 pi,outp 1 pi,done 1 pi,outn 1 pi,regn_b 1
-    px,regp 0 px,vdda 1 px,regn 2
+    px,regp 0 px,regn 0 px,vdda 1
     rs,vdda 0 rs,xp 1 rs,xn 1 rs,regp 2 rs,regn 2
 }
 
@@ -344,20 +347,23 @@ mos_row ck nhv {
 }
 
 # Input pair as AABBBBAA fingers on one diffusion: common centroid for both
-# devices, with the shared source between every pair of fingers.
+# devices, with the shared source between every pair of fingers. The end
+# dummies are wholly on src, since LVS drops a dummy only when all its
+# terminals are on one net.
 place_row in [row_ceiling ck] 4.0
 mos_row in nhv {
-    {-3.92 4.0 0.6 {src xp src xn src xn src xp src} {inp inp inn inn inn inn inp inp}}
+    {-4.9 4.0 0.6 {src src xp src xn src xn src xp src src} {src inp inp inn inn inn inn inp inp src}}
 }
 
-# Cross-coupled NMOS as A BB A in three diffusions (their sources differ).
-# One empty track under its gates keeps the regp gate bar off the xn strap,
-# which otherwise loads regp by 1 fF more than regn.
+# Cross-coupled NMOS as AA and BB mirrored about the axis, in two diffusions
+# since their sources differ. Each device's drain is the diffusion shared by
+# its two fingers, and each diffusion ends in dummies wholly on its source.
+# One empty track under its gates keeps the lowest gate bar off the input
+# row's xn strap.
 place_row nx [expr {[row_ceiling in] + $pitch}] 2.0
 mos_row nx nhv {
-    {-2.6 2.0 0.6 {xp regp} {regn}}
-    {-0.98 2.0 0.6 {xn regn xn} {regp regp}}
-    {1.62 2.0 0.6 {regp xp} {regn}}
+    {-4.52 2.0 0.6 {xp xp regp xp xp} {xp regn regn xp}}
+    {0.6 2.0 0.6 {xn xn regn xn xn} {xn regp regp xn}}
 }
 
 # Output inverters and the NAND pull-down chain
@@ -377,10 +383,11 @@ mos_row pi phv {
     {2.34 2.0 0.45 {outn vdda regn_b} {regn_b regn}}
 }
 
-# Cross-coupled PMOS as ABBA on one diffusion around shared vdda
+# Cross-coupled PMOS as AABB on one diffusion around shared vdda, each
+# drain shared by its device's two fingers, with dummies on vdda at both ends
 place_row px [row_ceiling pi] 2.0
 mos_row px phv {
-    {-1.96 2.0 0.6 {regp vdda regn vdda regp} {regn regp regp regn}}
+    {-2.94 2.0 0.6 {vdda vdda regp vdda regn vdda vdda} {vdda regn regn regp regp vdda}}
 }
 
 # Reset switches, mirrored about the axis
@@ -449,6 +456,7 @@ pin vdda metal2 -6.3 [expr {$y_well - 0.15}] -6.0 [expr {$y_well + 0.15}] 8
 pin vss metal2 -6.3 [expr {$y_sub - 0.15}] -6.0 [expr {$y_sub + 0.15}] 9
 
 finish latch
+set heights [dict create latch $y_top latch_lat [track_y lat] latch_nbias [track_y nbias]]
 
 # DOWN SHIFTER
 # The sg13_hv pull-downs sit at the bottom next to the substrate ties, the
@@ -528,3 +536,9 @@ pin vdda metal3 -0.15 [expr {$y_top - 0.6}] 0.15 $y_top 6
 pin vss metal2 -2.7 [expr {$y_sub - 0.15}] -2.4 [expr {$y_sub + 0.15}] 7
 
 finish down_shifter
+dict set heights down_shifter $y_top
+
+# Cell heights and pin rows for the level above
+set file [open [file join $out latch_pins.tcl] w]
+puts $file [list set cell_heights $heights]
+close $file

@@ -7,6 +7,44 @@ file mkdir $out
 drc off
 snap internal
 
+# DEVICE SIZES
+# w, l and fingers in um as the schematic has them. A device with m > 1 is drawn
+# as that many fingers, which LVS merges back.
+array set size {
+    xmt {2.0 2.0 4}
+    xmon1 {1.0 0.45 1}
+    xmon2 {1.0 0.45 1}
+    xmdump {4.0 0.45 1}
+    xmkp {0.8 8.0 1}
+    xmcp {4.0 0.5 1}
+    xmcn {4.0 0.5 1}
+    xmkn {0.8 8.0 1}
+    xmke {0.5 8.0 1}
+    xmhn1 {1.0 0.45 1}
+    xmhn2 {1.0 0.45 1}
+    xmrn1 {1.0 0.45 1}
+    xmrn2 {1.0 0.45 1}
+    xmrl {2.0 2.0 4}
+    xmrin {0.5 0.45 1}
+    xmpkn {1.0 0.45 1}
+    xmeqc1 {1.0 0.45 1}
+    xmeqc2 {1.0 0.45 1}
+    xmeq1 {1.0 0.45 1}
+    xmeq2 {1.0 0.45 1}
+    xmrsp {1.0 0.45 1}
+    xmrsn {1.0 0.45 1}
+    xmhp1 {1.0 0.45 1}
+    xmhp2 {1.0 0.45 1}
+    xmrp1 {1.0 0.45 1}
+    xmrp2 {1.0 0.45 1}
+    xmrip {0.5 2.0 1}
+    xmpkp {1.0 0.45 1}
+    xclp 9.2
+    xcln 9.2
+    xcr 2.4
+    xrl {1.0 95.6 3}
+}
+
 # HELPERS
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -26,7 +64,7 @@ proc via {n x y {w 0.2} {h 0.2} {m 0.42}} {
     pad via$n $x $y $w $h
 }
 
-set port_order {inp inn pre_en pre_en_b done outp outn nbias vcasc vdda vss}
+set port_order {inp inn pre_en lat done outp outn nb_tail nb_keep nb_ramp vpark vcasc vdda vss}
 proc port_label {name layer x y} {
     global port_order
     box values ${x}um ${y}um ${x}um ${y}um
@@ -74,8 +112,20 @@ gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 set px 5.8
 set py 6.21
 set nq 10
-set side_line 1.6 ;# collector and base lines, near and far from the unit
-set far_line 2.75
+set ring_x 2.9 ;# shared substrate ring, from a unit's origin
+set ring_y 3.33
+set col_lines {1.2 2.4} ;# near and far, above the unit
+set base_lines {1.25 2.05} ;# near and far, below it
+set spine_x -7.6 ;# vss spine on metal2
+
+# Bases are strapped on the left and collectors on the right, so that no base
+# line or strap meets a collector strap. Each line runs to the outer strap of its
+# kind, so both nets of a kind cross the other's strap once.
+set strap_x [dict create inn -4.15 inp -5.05 \
+                 colp [expr {($nq - 1) * $px + 4.15}] coln [expr {($nq - 1) * $px + 5.65}]]
+set base_span [list [expr {[dict get $strap_x inp] - 0.4}] [expr {($nq - 2) * $px + 0.5}]]
+set col_span [list [expr {$px - 0.5}] [expr {[dict get $strap_x coln] + 0.4}]]
+set array_bottom -18.5
 
 proc unit_side {row col} {
     global nq
@@ -84,7 +134,8 @@ proc unit_side {row col} {
 }
 
 proc draw_array {} {
-    global px py nq side_line far_line array_box strap_x emit_cols
+    global px py nq ring_x ring_y col_lines base_lines spine_x strap_x base_span col_span
+    global array_box emit_cols array_bottom
     for {set row 0} {$row < $nq} {incr row} {
         for {set col 0} {$col < $nq} {incr col} {
             set x [expr {$col * $px}]
@@ -94,25 +145,53 @@ proc draw_array {} {
         }
     }
 
-    # Row lines on metal2 reach the straps on both sides. The near and far lines swap
-    # sides from row to row so that both halves get the same stub lengths.
-    set xl [expr {-3.35 - 2.5}]
-    set xr [expr {($nq - 1) * $px + 3.35 + 2.5}]
-    set strap_x [dict create colp [expr {-3.35 - 0.8}] inp [expr {-3.35 - 1.7}] \
-                     coln [expr {($nq - 1) * $px + 3.35 + 0.8}] inn [expr {($nq - 1) * $px + 3.35 + 1.7}]]
+    # Substrate ring contacted all round and between every pair of rows and columns
+    set xa [expr {-$px + $ring_x}]
+    set xb [expr {($nq - 1) * $px + $ring_x}]
+    set ya [expr {-$py + $ring_y}]
+    set yb [expr {($nq - 1) * $py + $ring_y}]
+    for {set col -1} {$col < $nq} {incr col} {
+        set x [expr {$col * $px + $ring_x}]
+        rect psd [expr {$x - 0.25}] [expr {$ya - 0.25}] [expr {$x + 0.25}] [expr {$yb + 0.25}]
+        rect psc [expr {$x - 0.15}] [expr {$ya - 0.15}] [expr {$x + 0.15}] [expr {$yb + 0.15}]
+        rect metal1 [expr {$x - 0.2}] [expr {$ya - 0.2}] [expr {$x + 0.2}] [expr {$yb + 0.2}]
+    }
+    for {set row -1} {$row < $nq} {incr row} {
+        set y [expr {$row * $py + $ring_y}]
+        rect psd [expr {$xa - 0.25}] [expr {$y - 0.25}] [expr {$xb + 0.25}] [expr {$y + 0.25}]
+        rect psc [expr {$xa - 0.15}] [expr {$y - 0.15}] [expr {$xb + 0.15}] [expr {$y + 0.15}]
+        rect metal1 [expr {$xa - 0.2}] [expr {$y - 0.2}] [expr {$xb + 0.2}] [expr {$y + 0.2}]
+    }
+
+    # Shields on metal2 over the ring between rows, so that every row boundary
+    # puts vss between one row's collector lines and the next row's base lines
+    for {set row 0} {$row < $nq - 1} {incr row} {
+        set y [expr {$row * $py + $ring_y}]
+        rect metal2 [expr {$spine_x - 0.1}] [expr {$y - 0.3}] [lindex $col_span 1] [expr {$y + 0.3}]
+        for {set col -1} {$col < $nq} {incr col} {
+            via 1 [expr {$col * $px + $ring_x}] $y 0.2 0.2 0.34
+        }
+    }
+
+    # Row lines on metal2. The near and far lines swap from row to row so that
+    # both halves get the same stub lengths and the same neighbours.
     for {set row 1} {$row < $nq - 1} {incr row} {
         set y [expr {$row * $py}]
+        lassign $col_lines near far
+        lassign $base_lines bnear bfar
         if {$row % 2} {
-            set line [dict create colp $side_line coln $far_line inp -$side_line inn -$far_line]
+            set line [dict create colp $near coln $far inp -$bnear inn -$bfar]
         } else {
-            set line [dict create colp $far_line coln $side_line inp -$far_line inn -$side_line]
+            set line [dict create colp $far coln $near inp -$bfar inn -$bnear]
         }
         dict for {net offset} $line {
             set yy [expr {$y + $offset}]
-            rect metal2 $xl [expr {$yy - 0.2}] $xr [expr {$yy + 0.2}]
+            lassign [expr {[string match col* $net] ? $col_span : $base_span}] x1 x2
+            rect metal2 $x1 [expr {$yy - 0.2}] $x2 [expr {$yy + 0.2}]
             via 2 [dict get $strap_x $net] $yy 0.3 0.2 0.4
         }
         rect metal2 [expr {$px - 0.745}] [expr {$y - 0.4}] [expr {($nq - 2) * $px + 0.745}] [expr {$y + 0.4}]
+
         for {set col 1} {$col < $nq - 1} {incr col} {
             set x [expr {$col * $px + 0.005}]
             set s [unit_side $row $col]
@@ -126,22 +205,13 @@ proc draw_array {} {
         }
     }
 
-    # The rows alternate their line order, so the seven row boundaries pair coln with inp
-    # four times and colp with inn three times. One more colp line in the bottom dummy row,
-    # facing the first row's inn line, evens them and leaves the bases alone.
-    set extra_y $far_line
-    rect metal2 $xl [expr {$extra_y - 0.2}] $xr [expr {$extra_y + 0.2}]
-    via 2 [dict get $strap_x colp] $extra_y 0.3 0.2 0.4
-
-    # Dummies: collector, base and emitter shorted to a substrate contact in the ring below
+    # Dummies: collector, base and emitter shorted down to the ring
     for {set row 0} {$row < $nq} {incr row} {
         for {set col 0} {$col < $nq} {incr col} {
             if {[unit_side $row $col] ne "d"} continue
             set x [expr {$col * $px + 0.005}]
             set y [expr {$row * $py}]
             rect metal1 [expr {$x - 0.3}] [expr {$y - 3.05}] [expr {$x + 0.3}] [expr {$y + 1.25}]
-            rect psd [expr {$x - 0.4}] [expr {$y - 3.1}] [expr {$x + 0.4}] [expr {$y - 2.66}]
-            rect psc [expr {$x - 0.3}] [expr {$y - 3.03}] [expr {$x + 0.3}] [expr {$y - 2.73}]
         }
     }
 
@@ -154,18 +224,17 @@ proc draw_array {} {
         lappend emit_cols $x
     }
 
-    # Straps
-    set ylow [expr {$py - $far_line - 0.2}]
-    set yhigh [expr {($nq - 2) * $py + $far_line + 0.2}]
+    # Straps: bases down to the ports, collectors up to the channel
+    set base_top [expr {($nq - 2) * $py - [lindex $base_lines 0] + 0.25}]
+    set col_bottom [expr {$py + [lindex $col_lines 0] - 0.25}]
     dict for {net x} $strap_x {
         if {[string match col* $net]} {
-            set bottom [expr {$net eq "colp" ? $extra_y - 0.2 : $ylow}]
-            rect metal3 [expr {$x - 0.25}] $bottom [expr {$x + 0.25}] $ytop
+            rect metal3 [expr {$x - 0.25}] $col_bottom [expr {$x + 0.25}] $ytop
         } else {
-            rect metal3 [expr {$x - 0.25}] [expr {-3.33 - 1.0}] [expr {$x + 0.25}] $yhigh
+            rect metal3 [expr {$x - 0.25}] $array_bottom [expr {$x + 0.25}] $base_top
         }
     }
-    set array_box [list [expr {$xl}] -3.33 $xr $ytop]
+    set array_box [list [lindex $base_span 0] -3.33 [lindex $col_span 1] $ytop]
 }
 
 # ARRAY ALONE
@@ -176,8 +245,9 @@ if {$stage eq "array"} {
     foreach x $emit_cols {via 3 $x [expr {[lindex $array_box 3] - 0.3}] 0.3 0.3 0.5}
     port_label emit metal4 [expr {$px}] [expr {[lindex $array_box 3] - 0.3}]
     foreach net {colp coln} {port_label $net metal3 [dict get $strap_x $net] [expr {[lindex $array_box 3] - 0.2}]}
-    foreach net {inp inn} {port_label $net metal3 [dict get $strap_x $net] -4.2}
-    port_label vss metal1 0.005 0
+    foreach net {inp inn} {port_label $net metal3 [dict get $strap_x $net] [expr {$array_bottom + 0.2}]}
+    rect metal2 [expr {$spine_x - 0.1}] [expr {$ring_y - 0.3}] [expr {$spine_x + 0.1}] [expr {$ring_y + 1.0}]
+    port_label vss metal2 $spine_x [expr {$ring_y + 0.5}]
     finish npn_array
     quit -noprompt
 }
@@ -185,8 +255,9 @@ if {$stage eq "array"} {
 # LOAD RESISTORS
 # Drawn by the kit's PCell, which gives the bends and the EXTBlock that Magic's own rppd lacks
 set pcell_gds $out/rppd_load.gds
+lassign $size(xrl) res_w res_l res_bends
 exec env KLAYOUT_PATH=$::env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -b -r $root/layout/rppd_pcell.py \
-    -rd target=$pcell_gds -rd name=rppd_load -rd width=1u -rd length=95.6u -rd bends=3
+    -rd target=$pcell_gds -rd name=rppd_load -rd width=${res_w}u -rd length=${res_l}u -rd bends=$res_bends
 gds read $pcell_gds
 
 load preamp
@@ -196,8 +267,10 @@ draw_array
 # Each terminal gets a stub into the routing channel: gates on metal2 with a via2 on the
 # net's metal3 track, diffusions through via2 and via3 and up on metal4.
 # The two sides' tracks are mirrored about emit and kept apart by it, against differential
-# coupling. The shield is a second vss track under outn, as vcasc is quiet over outp.
-set tracks {shield outn colp emit coln outp vcasc on tail nbias pre_en pre_en_b run run_b done done_b ramp ramp_m1 ramp_m2 vdda vss}
+# coupling. A vss shield runs under outn over the full span of the outputs, and vcasc,
+# which is quiet, over outp just as far. The settle timer's run track, which crosses
+# the whole channel, has an empty track (-) on either side to keep its load down.
+set tracks {shield outn colp emit coln outp vcasc on tail nb_tail nb_keep pre_en - run - lat done done_b hold_m ramp ramp_m1 ramp_m2 nb_ramp park_g vpark vdda vss}
 set track_y0 71.0
 set track_pitch 1.0
 set spans [dict create]
@@ -227,8 +300,9 @@ proc stack {x y from to {w 0.2} {h 0.42}} {
 }
 
 set m4_stubs {}
-proc mos {name kind w l nf x edge dir nets} {
-    global m4_stubs
+proc mos {name kind x edge dir nets} {
+    global m4_stubs size
+    lassign $size($name) w l nf
     set p [expr {$l + 0.38}]
     set hx [expr {$nf * $p / 2.0 + ([string match *pmos $kind] ? 0.77 : 0.15)}]
     set hy [expr {$w / 2.0 + ([string match *pmos $kind] ? 0.62 : 0.37)}]
@@ -265,14 +339,28 @@ proc mos {name kind w l nf x edge dir nets} {
 }
 
 # Metal5 riser from (x, y) into the channel, landing on the net's metal3 track.
-# The landing moves sideways, on metal5, off any metal4 stub of the rows that crosses the track.
+# The landing moves sideways, on metal5, off any metal4 stub of the rows that crosses
+# the track and off the metal5 of earlier risers.
+set m5_rects {}
+proc m5_clear {net x1 y1 x2 y2} {
+    global m5_rects
+    foreach r $m5_rects {
+        lassign $r owner a b c d
+        if {$owner eq $net} continue
+        if {$x1 < $c + 0.25 && $x2 > $a - 0.25 && $y1 < $d + 0.25 && $y2 > $b - 0.25} {return 0}
+    }
+    return 1
+}
+
 proc riser {x y net {w 0.6}} {
-    global m4_stubs
+    global m4_stubs m5_rects
     set ty [track $net]
-    rect metal5 [expr {$x - $w / 2.0}] [expr {min($y, $ty) - 0.3}] [expr {$x + $w / 2.0}] [expr {max($y, $ty) + 0.3}]
-    foreach step {0 0.8 -0.8 1.6 -1.6 2.4 -2.4 3.2 -3.2} {
+    set upright [list [expr {$x - $w / 2.0}] [expr {min($y, $ty) - 0.3}] [expr {$x + $w / 2.0}] [expr {max($y, $ty) + 0.3}]]
+    if {![m5_clear $net {*}$upright]} {error "riser for $net at $x meets another"}
+    foreach step {0 0.8 -0.8 1.6 -1.6 2.4 -2.4 3.2 -3.2 4.0 -4.0 4.8 -4.8 5.6 -5.6 6.4 -6.4} {
         set lx [expr {$x + $step}]
-        set clear 1
+        set landing [list [expr {min($x, $lx) - 0.3}] [expr {$ty - 0.3}] [expr {max($x, $lx) + 0.3}] [expr {$ty + 0.3}]]
+        set clear [m5_clear $net {*}$landing]
         foreach stub $m4_stubs {
             lassign $stub sx y1 y2
             if {abs($sx - $lx) < 0.75 && $ty > $y1 && $ty < $y2} {set clear 0; break}
@@ -280,42 +368,45 @@ proc riser {x y net {w 0.6}} {
         if {$clear} break
     }
     if {!$clear} {error "no landing for $net at $x"}
-    rect metal5 [expr {min($x, $lx) - 0.3}] [expr {$ty - 0.3}] [expr {max($x, $lx) + 0.3}] [expr {$ty + 0.3}]
+    rect metal5 {*}$upright
+    rect metal5 {*}$landing
+    lappend m5_rects [list $net {*}$upright] [list $net {*}$landing]
     stack $lx $ty 3 5 0.42 0.6
     touch $net $lx
 }
 
 # CHANNEL
+# The array's vss spine rises on metal2 to the shield and vss tracks.
 set xmin -8.5
-rect metal2 -7.7 [track shield] -7.5 [track vss]
-touch shield -7.6
-touch vss -7.6
-stack -7.6 [track shield] 2 3 0.42 0.42
-stack -7.6 [track vss] 2 3 0.42 0.42
+rect metal2 [expr {$spine_x - 0.1}] [expr {$ring_y - 0.3}] [expr {$spine_x + 0.1}] [track vss]
+touch shield $spine_x
+touch vss $spine_x
+stack $spine_x [track shield] 2 3 0.42 0.42
+stack $spine_x [track vss] 2 3 0.42 0.42
 
 # LOWER ROW
 # nmos, gates contacted towards the channel. The cascodes sit side by side in the middle.
 set row1_top 69.5
 set x -1.0
-foreach {name w l nf d g s} {
-    xmt 2.0 2.0 4 tail nbias vss
-    xmon1 1.0 0.45 1 emit pre_en on
-    xmon2 1.0 0.45 1 on run tail
-    xmoff1 1.0 0.45 1 vdda pre_en_b tail
-    xmoff2 1.0 0.45 1 vdda run_b tail
-    xmkp 0.8 8.0 1 colp nbias vss
-    xmcp 4.0 0.5 1 outn vcasc colp
-    xmcn 4.0 0.5 1 outp vcasc coln
-    xmkn 0.8 8.0 1 coln nbias vss
-    xmke 0.5 8.0 1 emit nbias vss
-    xminvn 0.5 0.45 1 done_b done vss
-    xmrn1 1.0 0.45 1 ramp pre_en ramp_m1
-    xmrn2 1.0 0.45 1 ramp_m1 done_b ramp_m2
-    xmrl 2.0 2.0 4 ramp_m2 nbias vss
-    xmrin 0.5 0.45 1 run ramp vss
-    xmrbn 0.5 0.45 1 run_b run vss
+foreach {name d g s} {
+    xmt tail nb_tail vss
+    xmon1 emit pre_en on
+    xmon2 on run tail
+    xmdump vdda park_g tail
+    xmkp colp nb_keep vss
+    xmcp outn vcasc colp
+    xmcn outp vcasc coln
+    xmkn coln nb_keep vss
+    xmke emit nb_keep vss
+    xmhn1 done_b done hold_m
+    xmhn2 hold_m lat vss
+    xmpkn park_g run vss
+    xmrin run ramp vss
+    xmrn1 ramp pre_en ramp_m1
+    xmrn2 ramp_m1 done_b ramp_m2
+    xmrl ramp_m2 nb_ramp vss
 } {
-    set x [expr {[mos $name sg13_hv_nmos $w $l $nf $x $row1_top up [dict create d $d g $g s $s]] + 1.6}]
+    set x [expr {[mos $name sg13_hv_nmos $x $row1_top up [dict create d $d g $g s $s]] + 1.6}]
 }
 set row1_end $x
 
@@ -331,24 +422,27 @@ touch vss -2.5
 
 # UPPER ROW
 # pmos in one nwell, gates contacted towards the channel, clear of the lower row's stubs
-set row2_bot 92.2
-set x 85.0
+set row2_bot [expr {[track vss] + 1.2}]
+set x [expr {$row1_end + 1.0}]
 set row2_start $x
-foreach {name w l d g s} {
-    xmeqc1 1.0 0.45 colp pre_en coln
-    xmeqc2 1.0 0.45 colp run coln
-    xmeq1 1.0 0.45 outp pre_en outn
-    xmeq2 1.0 0.45 outp run outn
-    xminvp 1.0 0.45 done_b done vdda
-    xmrp1 1.0 0.45 ramp pre_en vdda
-    xmrp2 1.0 0.45 ramp done_b vdda
-    xmrip 0.5 2.0 run ramp vdda
-    xmrbp 1.0 0.45 run_b run vdda
+foreach {name d g s} {
+    xmrp2 ramp done_b vdda
+    xmrp1 ramp pre_en vdda
+    xmrip run ramp vdda
+    xmpkp park_g run vpark
+    xmhp1 done_b done vdda
+    xmhp2 done_b lat vdda
+    xmeqc1 colp pre_en coln
+    xmeqc2 colp run coln
+    xmrsp vdda run outp
+    xmeq1 outp pre_en outn
+    xmeq2 outp run outn
+    xmrsn outn run vdda
 } {
-    set x [expr {[mos $name sg13_hv_pmos $w $l 1 $x $row2_bot down [dict create d $d g $g s $s]] + 1.0}]
+    set x [expr {[mos $name sg13_hv_pmos $x $row2_bot down [dict create d $d g $g s $s]] + 1.0}]
 }
 set row2_end $x
-set well_top 96.5
+set well_top [expr {$row2_bot + 4.3}]
 rect nwell [expr {$row2_start - 0.5}] [expr {$row2_bot - 0.3}] [expr {$row2_end + 0.5}] $well_top
 rect nsd $row2_start [expr {$well_top - 1.6}] $row2_end [expr {$well_top - 0.6}]
 rect nsc [expr {$row2_start + 0.2}] [expr {$well_top - 1.25}] [expr {$row2_end - 0.2}] [expr {$well_top - 0.95}]
@@ -366,15 +460,13 @@ foreach x $emit_cols {via 3 $x $bus_y 0.3 0.3 0.5}
 set mid [expr {($nq - 1) * $px / 2.0}]
 via 4 $mid $bus_y 0.3 0.3 0.6
 riser $mid $bus_y emit
-foreach net {colp coln} {
+foreach net {coln colp} {
     set x [dict get $strap_x $net]
     stack $x [expr {[lindex $array_box 3] - 0.3}] 3 5 0.5 0.6
     riser $x [expr {[lindex $array_box 3] - 0.3}] $net
 }
 foreach net {inp inn} {
-    set x [dict get $strap_x $net]
-    rect metal3 [expr {$x - 0.25}] -18.5 [expr {$x + 0.25}] -4.0
-    port_label $net metal3 $x -18.3
+    port_label $net metal3 [dict get $strap_x $net] [expr {$array_bottom + 0.2}]
 }
 
 # LOAD RESISTORS, matched pair under the array
@@ -393,10 +485,11 @@ foreach {name y load} {xrlp -11.0 outn xrln -17.0 outp} {
 
 # LOAD AND TIMER CAPACITORS
 # Bottom plates to vss on metal5, top plates lifted on TopMetal1 and dropped to metal5.
-foreach {name size cx cy top} {xclp 9.2 65.5 45.0 outn xcln 9.2 78.5 45.0 outp xcr 3.0 90.0 45.0 ramp} {
-    set half [expr {$size / 2.0 + 0.6}]
+foreach {name cx cy top} {xclp 65.5 45.0 outn xcln 78.5 45.0 outp xcr 90.0 45.0 ramp} {
+    set side $size($name)
+    set half [expr {$side / 2.0 + 0.6}]
     box values [expr {$cx - $half}]um [expr {$cy - $half}]um [expr {$cx - $half}]um [expr {$cy - $half}]um
-    magic::gencell sg13g2::cap_cmim $name w $size l $size
+    magic::gencell sg13g2::cap_cmim $name w $side l $side
     rect metal6 [expr {$cx - 0.9}] [expr {$cy}] [expr {$cx + 0.9}] [expr {$cy + $half + 3.0}]
     pad via5 $cx [expr {$cy + $half + 2.0}] 0.9 0.9
     pad metal5 $cx [expr {$cy + $half + 2.0}] 1.4 1.4
@@ -406,16 +499,22 @@ foreach {name size cx cy top} {xclp 9.2 65.5 45.0 outn xcln 9.2 78.5 45.0 outp x
 }
 
 # PORTS
-# outp, outn and done leave at the top for the latch, mirrored about the array's axis
-set top_y 97.9
-foreach {net x} [list outn [expr {$mid - 4.0}] outp [expr {$mid + 4.0}] done 10.0] {
+# outp, outn and done leave at the top for the latch, mirrored about the array's axis.
+# lat comes in at the top too, straight down to where its track begins at MHN2.
+set top_y [expr {$well_top + 1.4}]
+set pins [dict create]
+set lat_x [lindex [dict get $spans lat] 0]
+foreach {net x} [list outn [expr {$mid - 4.0}] outp [expr {$mid + 4.0}] done 10.0 lat $lat_x] {
     riser $x $top_y $net
     port_label $net metal5 $x [expr {$top_y - 0.3}]
+    dict set pins $net [list $x $top_y]
 }
-foreach net {pre_en pre_en_b nbias vcasc vdda vss} {
+foreach net {pre_en nb_tail nb_keep nb_ramp vpark vcasc vdda vss} {
     port_label $net metal3 [expr {$xmin + 0.2}] [track $net]
     touch $net $xmin
+    dict set pins $net [list $xmin [track $net]]
 }
+foreach net {inp inn} {dict set pins $net [list [dict get $strap_x $net] $array_bottom]}
 
 # Each pair of tracks gets the same length, so that both sides carry the same wiring load
 foreach {one two} {colp coln outp outn} {
@@ -423,11 +522,21 @@ foreach {one two} {colp coln outp outn} {
     lassign [dict get $spans $two] c d
     foreach net [list $one $two] {dict set spans $net [list [expr {min($a, $c)}] [expr {max($b, $d)}]]}
 }
+lassign [dict get $spans outn] a b
+dict set spans shield [list [expr {min($a, $spine_x)}] $b]
+lassign [dict get $spans vcasc] c d
+dict set spans vcasc [list [expr {min($a, $c)}] [expr {max($b, $d)}]]
 foreach net $tracks {
+    if {$net eq "-"} continue
     set y [track $net]
     lassign [dict get $spans $net] a b
     rect metal3 [expr {$a - 0.35}] [expr {$y - 0.2}] [expr {$b + 0.35}] [expr {$y + 0.2}]
 }
 
 finish preamp
+
+# Pin places for the level above
+set file [open $out/preamp_pins.tcl w]
+puts $file [list set preamp_pins $pins]
+close $file
 quit -noprompt

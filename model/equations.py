@@ -15,6 +15,7 @@ INPUT_COMMON_MODE_V = 0.5
 
 UNIT_CAP_F = 6.32e-15  # cap_cmim 2 x 2 um
 UNIT_MISMATCH = 0.005  # 1 %/sqrt(um^2) on 4 um^2
+SOURCE_RESISTANCE_OHM = 1e3  # datasheet condition, each input
 
 
 @dataclass
@@ -31,6 +32,8 @@ class Parameters:
     settle_time_s: float
     base_current_a: float
     on_time_s: float
+    leakage_levels_v: tuple
+    leakage_a: tuple
 
 
 def _check(name, value, positive=True):
@@ -45,7 +48,7 @@ def _check(name, value, positive=True):
 
 
 def validate(params):
-    """Raise ValueError unless every parameter is there, finite and, except the offset, positive."""
+    """Raise ValueError unless every parameter is there, finite and, except the offset and the leakage, positive."""
     if not isinstance(params, Parameters):
         raise ValueError(f"expected Parameters, got {type(params).__name__}")
     for field in fields(Parameters):
@@ -55,8 +58,17 @@ def validate(params):
                 raise ValueError(f"{field.name} must hold {BITS} capacitances, got {value!r}")
             for index, cap in enumerate(value):
                 _check(f"{field.name}[{index}]", cap)
+        elif field.name.startswith("leakage"):
+            if not isinstance(value, (tuple, list, np.ndarray)) or len(value) < 2:
+                raise ValueError(f"{field.name} must hold at least two values, got {value!r}")
+            for index, item in enumerate(value):
+                _check(f"{field.name}[{index}]", item, positive=False)
         else:
             _check(field.name, value, positive=field.name != "comparator_offset_v")
+    if len(params.leakage_levels_v) != len(params.leakage_a):
+        raise ValueError("leakage_levels_v and leakage_a differ in length")
+    if np.any(np.diff(params.leakage_levels_v) <= 0):
+        raise ValueError(f"leakage_levels_v must rise: {params.leakage_levels_v!r}")
     for side in ("p", "n"):
         array = sampling_cap(getattr(params, f"bit_caps_{side}"))
         if getattr(params, f"top_cap_{side}") < array:
@@ -95,12 +107,22 @@ def decide(residue, params):
     return residue > params.comparator_offset_v
 
 
+def input_leakage(vin, params):
+    # I_leak(v_in), interpolated in the side's tracking sweep, positive out of the pin
+    return np.interp(vin, params.leakage_levels_v, params.leakage_a)
+
+
+def leaky_input(vin, params):
+    # v_s = v_in - R_s I_leak(v_in), the pin voltage while the side tracks
+    return vin - SOURCE_RESISTANCE_OHM * input_leakage(vin, params)
+
+
 def sampled_input(vin_diff, params):
-    # V_top = vcm - C_s v_in / C_top on each side, v_in = v_cm +- v_diff / 2
+    # V_top = vcm - C_s v_s / C_top on each side, v_in = v_cm +- v_diff / 2
     gain_p = sampling_cap(params.bit_caps_p) / params.top_cap_p
     gain_n = sampling_cap(params.bit_caps_n) / params.top_cap_n
-    vinp = INPUT_COMMON_MODE_V + vin_diff / 2
-    vinn = INPUT_COMMON_MODE_V - vin_diff / 2
+    vinp = leaky_input(INPUT_COMMON_MODE_V + vin_diff / 2, params)
+    vinn = leaky_input(INPUT_COMMON_MODE_V - vin_diff / 2, params)
     return gain_p * vinp - gain_n * vinn
 
 
@@ -260,4 +282,6 @@ def nominal_parameters():
         settle_time_s=10e-9,
         base_current_a=1e-15,
         on_time_s=40e-9,
+        leakage_levels_v=(0.0, 1.0),
+        leakage_a=(0.0, 0.0),
     )

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import whole_deck  # noqa: E402
 
-from model.equations import BITS, Parameters, validate  # noqa: E402
+from model.equations import BITS, SOURCE_RESISTANCE_OHM, Parameters, validate  # noqa: E402
 
 VREF = 1.0
 BENCHES = ROOT / "benches"
@@ -45,6 +45,10 @@ TIMING_INPUT = 1e-3
 # BASE CURRENT DECK
 SWITCHED_INPUT = 0.3
 
+# LEAKAGE DECK
+LEAKAGE_STEP = 0.01  # V
+LEAKAGE_LIMIT = 10e-6  # A
+
 
 class ParameterError(Exception):
     """A deck that gives no usable figure for the model."""
@@ -66,7 +70,7 @@ SUPPLIES_AND_BIAS = [
     "rvcm vcm_s vcm 500",
     "iibias vdda ibias 10u",
     "ribias vdda ibias 10meg",
-    "xbias ibias vcm nbias vcasc vdda 0 bias",
+    "xbias ibias vcm nb_tail nb_keep nb_ramp nb_latch vcasc vdda 0 bias",
 ]
 
 
@@ -78,16 +82,25 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.4f}n {value}" for time, value in points) + ")"
 
 
-def bench_deck(path, corner_env, extra=(), replacements=()):
-    """A deck of benches/ run on its own: the corner's includes in place of its own, and a quit at the end."""
-    netlist = Path(corner_env["SIGNOFF_NETLIST"]).read_text(errors="replace")
-    title, *body = path.read_text().splitlines()
-    kept = []
-    for line in body:
-        # the header gives the corner's supplies, and the netlist its cells
-        if line.lower().startswith(".include") or re.match(r"^\.param\s+vdda\s*=", line):
+def bench_lines(path):
+    """A bench's lines with the files beside it that it includes written in, and its other includes left out."""
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.lower().startswith(".include"):
+            name = path.parent / line.split(None, 1)[1].strip().strip('"')
+            if name.resolve().parent == path.parent.resolve():
+                lines += bench_lines(name)
             continue
-        kept.append(line)
+        lines.append(line)
+    return lines
+
+
+def bench_deck(path, corner_env, extra=(), replacements=()):
+    """A deck of benches/ run on its own: the corner's includes in place of its netlists, and a quit at the end."""
+    netlist = Path(corner_env["SIGNOFF_NETLIST"]).read_text(errors="replace")
+    title, *body = bench_lines(path)
+    # the header gives the corner's supplies, and the netlist its cells
+    kept = [line for line in body if not re.match(r"^\.param\s+vdda\s*=", line)]
     text = "\n".join([title, *includes(corner_env, *extra), *kept]) + "\n"
     for old, new in replacements:
         if text.count(old) != 1:
@@ -165,9 +178,8 @@ def weights_deck(corner_env):
         "* charge through both bases for hundreds of ns. The steady base current is",
         "* measured before the first step and taken off each slot.",
         f"vpre pre_en 0 pwl(0 0 {TAIL_ON}n 0 {TAIL_ON + 1}n {{vdda}})",
-        f"vpre_b pre_en_b 0 pwl(0 {{vdda}} {TAIL_ON}n {{vdda}} {TAIL_ON + 1}n 0)",
         "vlat lat 0 0",
-        "xcore top_n top_p pre_en pre_en_b lat dec_p dec_n nbias vcasc vdd vdda 0 comparator_core",
+        "xcore top_n top_p pre_en lat dec_p dec_n nb_tail nb_keep nb_ramp nb_latch vcm vcasc vdd vdda 0 comparator_core",
         "xload_p load_p dec_p vdd 0 sg13g2_inv_1",
         "xload_n load_n dec_n vdd 0 sg13g2_inv_1",
         "",
@@ -199,6 +211,11 @@ def weights_from(waves):
     """Each bit's charge per volt of its bottom plate, and each top plate's capacitance under the known charge."""
     # The source currents are integrated here on ngspice's own time points:
     # .meas integ over the same window misses a bit-0 charge by several percent.
+    names = ["time", "i(vvcm_p)", "i(vvcm_n)", "v(top_p)", "v(top_n)"]
+    names += [f"v(xdac_{side}.b{bit})" for side in ("p", "n") for bit in range(BITS)]
+    missing = [name for name in names if name not in waves]
+    if missing:
+        raise ParameterError(f"weights: no vector {', '.join(missing)} in the waveforms")
     time, ns = waves["time"], 1e-9
     caps, tops = {}, {}
     for side, sign in (("p", 1), ("n", -1)):
@@ -280,7 +297,7 @@ def timing_deck(corner_env):
         "xup_lat lat lat_a lat_b vdd vdda 0 up_shifter",
         "",
         "* COMPARATOR AND LOADS",
-        "xcore top_p top_n pre_en_a pre_en_b lat_a dec_p dec_n nbias vcasc vdd vdda 0 comparator_core",
+        "xcore top_p top_n pre_en_a lat_a dec_p dec_n nb_tail nb_keep nb_ramp nb_latch vcm vcasc vdd vdda 0 comparator_core",
         "xload_p load_p dec_p vdd 0 sg13g2_inv_1",
         "xload_n load_n dec_n vdd 0 sg13g2_inv_1",
         "",
@@ -331,9 +348,8 @@ def base_deck(corner_env):
         "* COMPARATOR",
         "* pre_en high and the latch in reset leave the settle timer released and the tail on.",
         "vpre pre_en 0 {vdda}",
-        "vpre_b pre_en_b 0 0",
         "vlat lat 0 0",
-        "xcore top_p top_n pre_en pre_en_b lat dec_p dec_n nbias vcasc vdd vdda 0 comparator_core",
+        "xcore top_p top_n pre_en lat dec_p dec_n nb_tail nb_keep nb_ramp nb_latch vcm vcasc vdd vdda 0 comparator_core",
         "xload_p load_p dec_p vdd 0 sg13g2_inv_1",
         "xload_n load_n dec_n vdd 0 sg13g2_inv_1",
         "",
@@ -359,6 +375,11 @@ def base_deck(corner_env):
 BASE_NAMES = ["base_p", "run_p", "base_n", "run_n"]
 
 
+def driver_tau_from(values):
+    # the slower of driver.sp's rising and falling cases
+    return max(values["driver_tau_rise_ns"], values["driver_tau_fall_ns"])
+
+
 def base_from(values):
     # an operating point that failed goes on as a transient and can leave the timer unreleased
     if min(values["run_p"], values["run_n"]) < 0.9:
@@ -366,7 +387,74 @@ def base_from(values):
     return (values["base_p"] + values["base_n"]) / 2
 
 
+# LEAKAGE WHILE TRACKING
+
+def leakage_deck(corner_env):
+    """One DAC side tracking, its drivers in high impedance, with its input swept over the input range: the current
+    drawn from an input held at each level, and the pin of a copy fed through the source resistance."""
+    codes = " ".join(["0"] * BITS)
+    lines = [
+        "* rolsar input leakage while tracking, one DAC side",
+        *includes(corner_env, "cdac"),
+        "",
+        "* SUPPLIES",
+        "vvdda vdda 0 {vdda}",
+        "vvdd vdd 0 {vdd}",
+        "vvcm vcm 0 1.5",
+        "vvref vref 0 1.0",
+        "",
+        "* TRACKING",
+        "* input_tg and top_switch closed and the drivers disabled, as sar_ctrl leaves them while the converter",
+        "* tracks. The drivers' outputs are in high impedance whatever the codes.",
+        "vsmp_in smp_in 0 {vdda}",
+        "vsmp_in_b smp_in_b 0 0",
+        "vsmp_top smp_top 0 {vdda}",
+        "ven en 0 0",
+        "",
+        "* SIDE HELD AT THE INPUT LEVEL",
+        "vvin vin 0 0",
+        f"xdac top vin vcm {codes} en smp_top smp_in smp_in_b vref vdd vdda 0 cdac",
+        "",
+        "* SIDE FED THROUGH THE SOURCE RESISTANCE",
+        "evin_r vin_r_s 0 vin 0 1",
+        f"rvin_r vin_r_s vin_r {SOURCE_RESISTANCE_OHM:g}",
+        f"xdac_r top_r vin_r vcm {codes} en smp_top smp_in smp_in_b vref vdd vdda 0 cdac",
+        "",
+        ".save i(vvin) v(vin) v(vin_r)",
+        "",
+        *whole_deck.control_lines(f"dc vvin 0 {VREF} {LEAKAGE_STEP}"),
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def leakage_from(waves):
+    """Input levels and the current that one side draws from its input at each, positive out of the pin."""
+    try:
+        level, current, pin = waves["v(vin)"], -waves["i(vvin)"], waves["v(vin_r)"]
+    except KeyError as error:
+        raise ParameterError(f"leakage: no vector {error} in the sweep") from error
+    if not (level.size >= 2 and level.size == current.size == pin.size
+            and np.all(np.isfinite(current)) and np.all(np.isfinite(pin))):
+        raise ParameterError("leakage: the sweep is empty, ragged or not finite")
+    if np.any(np.diff(level) <= 0) or level[0] > 1e-6 or level[-1] < VREF - 1e-6:
+        raise ParameterError(f"leakage: the sweep runs from {level[0]:.4f} V to {level[-1]:.4f} V, not over the inputs")
+    if np.abs(current).max() > LEAKAGE_LIMIT:
+        raise ParameterError(f"leakage: {np.abs(current).max() * 1e6:.3f} uA is too large for leakage")
+
+    # The copy behind the source resistance checks the model's v_s = v_in - R_s I_leak(v_in), sign included.
+    expected = -SOURCE_RESISTANCE_OHM * current
+    if np.abs(pin - level - expected).max() > 0.05 * np.abs(expected).max() + 1e-6:
+        raise ParameterError("leakage: the pin behind the source resistance does not move by R_s I_leak")
+    return tuple(float(value) for value in level), tuple(float(value) for value in current)
+
+
 # RUNNING
+
+# The model decides on the top-plate difference, so the noise bench's
+# referral through the DAC attenuation is taken out of both parts.
+NOISE_AT_TOP_PLATES = [("$preamp_out_v / g_last / 0.97\n", "$preamp_out_v / g_last\n"),
+                       ("latch_v / g_last / 0.97\n", "latch_v / g_last\n")]
+
 
 def run_deck(name, text, folder):
     path = Path(folder) / name
@@ -394,18 +482,25 @@ def within(name, value, low, high, unit):
     return value
 
 
-def simulate(folder, corner_env=os.environ, printer=print):
-    """The model's parameters at the corner of corner_env, from short decks run in folder."""
+def simulate(folder, corner_env=os.environ, printer=print, with_noise=True):
+    """The model's parameters at the corner of corner_env, from short decks run in folder.
+
+    Without with_noise the noise deck is not run and the comparator noise is left at zero, for codes taken
+    with the noise off.
+    """
     folder = Path(folder)
     decks = {
         "weights": (weights_deck(corner_env), []),
-        "noise": (bench_deck(BENCHES / "noise.sp", corner_env, replacements=[("/ 0.97\n", "\n")]), ["noise_uv"]),
+        "noise": (bench_deck(BENCHES / "noise.sp", corner_env, replacements=NOISE_AT_TOP_PLATES), ["noise_uv"]),
         "offset": (bench_deck(BENCHES / "offset.sp", corner_env), ["offset_mv"]),
         "timing": (timing_deck(corner_env), TIMING_NAMES),
         "base": (base_deck(corner_env), BASE_NAMES),
         "driver": (bench_deck(BENCHES / "driver.sp", corner_env, extra=["cdac"]),
                    ["driver_tau_rise_ns", "driver_tau_fall_ns"]),
+        "leakage": (leakage_deck(corner_env), []),
     }
+    if not with_noise:
+        del decks["noise"]
 
     jobs = max(1, int(corner_env.get("ROLSAR_JOBS", 2)))
     with ThreadPoolExecutor(jobs) as pool:
@@ -414,9 +509,11 @@ def simulate(folder, corner_env=os.environ, printer=print):
 
     try:
         waves = measure.read_raw(folder / "weights" / "wave.raw")
+        sweep = measure.read_raw(folder / "leakage" / "wave.raw")
     except measure.MeasureError as error:
-        raise ParameterError(f"weights: {error}") from error
+        raise ParameterError(f"waveforms: {error}") from error
     caps, tops = weights_from(waves)
+    levels, leakage = leakage_from(sweep)
     settle_time, on_time, settles = timing_from(values["timing"])
 
     # The noise and the offset stay at the comparator input, the top-plate difference, where the model decides.
@@ -428,13 +525,14 @@ def simulate(folder, corner_env=os.environ, printer=print):
         bit_caps_n=tuple(caps["n"]),
         top_cap_p=tops["p"],
         top_cap_n=tops["n"],
-        comparator_noise_v=within("noise", values["noise"]["noise_uv"], 1, 1000, "uV") * 1e-6,
+        comparator_noise_v=within("noise", values["noise"]["noise_uv"], 1, 1000, "uV") * 1e-6 if with_noise else 0.0,
         comparator_offset_v=within("offset", values["offset"]["offset_mv"], -5, 5, "mV") * 1e-3,
-        driver_tau_s=within("driver", max(values["driver"]["driver_tau_rise_ns"],
-                                          values["driver"]["driver_tau_fall_ns"]), 0.01, 10, "ns") * 1e-9,
+        driver_tau_s=within("driver", driver_tau_from(values["driver"]), 0.01, 10, "ns") * 1e-9,
         settle_time_s=within("timing", settle_time * 1e9, 2, 40, "ns") * 1e-9,
         base_current_a=within("base", base_from(values["base"]) * 1e9, 1, 1000, "nA") * 1e-9,
         on_time_s=within("timing", on_time * 1e9, 5, 80, "ns") * 1e-9,
+        leakage_levels_v=levels,
+        leakage_a=leakage,
     )
     try:
         validate(params)
@@ -446,12 +544,15 @@ def simulate(folder, corner_env=os.environ, printer=print):
             printer(f"param_bit{bit}_cap_{side}_ff = {caps[side][bit] * 1e15:.6f}")
     for side in ("p", "n"):
         printer(f"param_top_cap_{side}_pf = {tops[side] * 1e12:.6f}")
-    printer(f"param_comparator_noise_uv = {params.comparator_noise_v * 1e6:.3f}")
+    if with_noise:
+        printer(f"param_comparator_noise_uv = {params.comparator_noise_v * 1e6:.3f}")
     printer(f"param_comparator_offset_mv = {params.comparator_offset_v * 1e3:.4f}")
     printer(f"param_driver_tau_ns = {params.driver_tau_s * 1e9:.4f}")
     printer(f"param_settle_time_ns = {params.settle_time_s * 1e9:.3f}")
     printer(f"param_settle_first_ns = {settles[0] * 1e9:.3f}")
     printer(f"param_base_current_na = {params.base_current_a * 1e9:.3f}")
     printer(f"param_on_time_ns = {params.on_time_s * 1e9:.3f}")
+    for name, level in (("0v0", 0.0), ("0v5", 0.5), ("1v0", 1.0)):
+        printer(f"param_leakage_{name}_na = {np.interp(level, levels, leakage) * 1e9:.3f}")
     printer(f"param_temperature_k = {params.temperature_k:.2f}")
     return params

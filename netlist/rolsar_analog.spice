@@ -22,7 +22,7 @@ xref_p vref vref_p vdd_ok vss vref_switch
 xref_n vref vref_n vdd_ok vss vref_switch
 
 * CLOCK WATCH
-xwatch clk nbias clk_lost vdd vss clk_watch
+xwatch clk nb_keep clk_lost vdd vss clk_watch
 
 * DAC
 * Each cdac enables its drivers from smp_in_n and from input_tg's own gates,
@@ -34,8 +34,8 @@ xdac_n top_n vinn vcm dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 smp_in_n smp_top s
 * COMPARATOR
 * The P top plate falls when the input lies above the trial threshold, so it
 * goes to the inverting input: dec_p falls for a decision of 1.
-xcomp top_n top_p pre_en_a pre_en_b lat_a dec_p dec_n nbias vcasc vdd vdda vss comparator_core
-xbias ibias vcm nbias vcasc vdda vss bias
+xcomp top_n top_p pre_en_a lat_a dec_p dec_n nb_tail nb_keep nb_ramp nb_latch vcm vcasc vdd vdda vss comparator_core
+xbias ibias vcm nb_tail nb_keep nb_ramp nb_latch vcasc vdda vss bias
 
 * WIRE LOADS
 cw_top_p top_p vss 40f

@@ -226,3 +226,82 @@ def test_largest_difference_missing_or_bad_input_fails():
         measure.largest_difference(waves, [("c", "missing")])
     with pytest.raises(measure.MeasureError):
         measure.largest_difference(waves, [])
+
+
+# CROSSINGS AND FIRING GAINS
+
+def test_crossings_known_answer():
+    # 0 to 1 V and back over 4 ns: rises through 0.25 V at 0.5 ns, falls through it at 3.5 ns
+    time = np.array([0.0, 2.0, 4.0]) * 1e-9
+    wave = [0.0, 1.0, 0.0]
+    assert np.array(measure.crossings(time, wave, 0.25)) * 1e9 == pytest.approx([0.5])
+    assert np.array(measure.crossings(time, wave, 0.25, rising=False)) * 1e9 == pytest.approx([3.5])
+
+
+def test_crossings_in_order_and_from_start():
+    time = np.arange(6) * 1e-9
+    wave = [0.0, 1.0, 0.0, 1.0, 0.0, 1.0]
+    assert np.array(measure.crossings(time, wave, 0.5)) * 1e9 == pytest.approx([0.5, 2.5, 4.5])
+    assert np.array(measure.crossings(time, wave, 0.5, start_s=1e-9)) * 1e9 == pytest.approx([2.5, 4.5])
+    assert measure.crossings(time, wave, 2.0) == []
+
+
+def test_crossings_garbled_wave_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0, 2.0], [0.0, 1.0], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0, 1.0], [0.0, float("nan")], 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.crossings([0.0], [0.0], 0.5)
+
+
+def test_value_at_known_answer():
+    time = np.array([0.0, 1.0, 3.0]) * 1e-9
+    assert measure.value_at(time, [1.0, 2.0, -2.0], 2e-9) == pytest.approx(0.0)
+    assert measure.value_at(time, [1.0, 2.0, -2.0], 0.25e-9) == pytest.approx(1.25)
+
+
+def test_value_outside_the_wave_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.value_at([0.0, 1e-9], [0.0, 1.0], 2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.value_at([0.0, 1e-9], [0.0, 1.0], -1e-12)
+
+
+def firing_waves():
+    """Latch clock rising through half of 3.3 V at 10 and 30 ns, residues 1 mV and -0.5 mV there, amplified 10 and 8
+    times."""
+    time = np.arange(0.0, 41.0) * 1e-9
+    fire = np.zeros(time.size)
+    fire[10:20] = fire[30:] = 3.3
+    fire[[10, 30]] = 1.65
+    top = np.where(time < 20e-9, 1e-3, -0.5e-3)
+    amp = np.where(time < 20e-9, 10e-3, -4e-3)
+    return time, fire, amp, top
+
+
+def test_firing_gains_known_answer():
+    time, fire, amp, top = firing_waves()
+    assert measure.firing_gains(time, fire, amp, top, 1.6, 2) == pytest.approx([10.0, 8.0])
+    assert measure.firing_gains(time, fire, amp, top, 1.6, 1) == pytest.approx([10.0])
+
+
+def test_firing_gains_missing_edge_or_residue_fails():
+    time, fire, amp, top = firing_waves()
+    with pytest.raises(measure.MeasureError):
+        measure.firing_gains(time, fire, amp, top, 1.6, 3)
+    with pytest.raises(measure.MeasureError):
+        measure.firing_gains(time, fire, amp, np.zeros(time.size), 1.6, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.firing_gains(time, np.zeros(time.size), amp, top, 1.6, 1)
+
+
+def test_largest_spread_either_order():
+    assert measure.largest_spread([1.0, 4.0, 2.5]) == pytest.approx(3.0)
+    assert measure.largest_spread([2.5, 4.0, 1.0]) == pytest.approx(3.0)
+    assert measure.largest_spread([-2.0, 1.0]) == pytest.approx(3.0)
+
+
+def test_largest_spread_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.largest_spread([])

@@ -197,6 +197,55 @@ def test_base_charge_moves_thresholds_by_the_switched_decisions(code):
     assert shift == pytest.approx(0.1 * lsb(params) * switched, abs=0.01 * lsb(params))
 
 
+# LEAKAGE WHILE TRACKING
+
+def with_leakage(params, levels, currents):
+    return replace(params, leakage_levels_v=tuple(levels), leakage_a=tuple(currents))
+
+
+def test_leakage_out_of_the_pin_lowers_it_by_the_source_drop():
+    # 1 uA at 1 V through 1 kohm is 1 mV; -40 nA at 0 V raises the pin by 40 uV
+    params = with_leakage(ideal(), [0.0, 1.0], [-40e-9, 1e-6])
+    assert equations.leaky_input(1.0, params) == pytest.approx(1.0 - 1e-3, abs=1e-12)
+    assert equations.leaky_input(0.0, params) == pytest.approx(40e-6, abs=1e-12)
+    assert equations.input_leakage(0.5, params) * 1e9 == pytest.approx(480.0)
+
+
+def test_leakage_interpolates_in_the_sweep_and_holds_its_ends():
+    params = with_leakage(ideal(), [0.0, 0.01, 1.0], [0.0, 100e-9, 600e-9])
+    assert equations.input_leakage(0.005, params) * 1e9 == pytest.approx(50.0)
+    assert equations.input_leakage(0.505, params) * 1e9 == pytest.approx(350.0)
+    assert equations.input_leakage(1.01, params) * 1e9 == pytest.approx(600.0)
+
+
+def test_leakage_in_proportion_to_the_input_scales_the_thresholds():
+    # I = k v on each pin samples (1 - R k) v_diff, so every threshold moves out by 1 / (1 - R k)
+    params = ideal()
+    slope = 1e-6
+    leaky = with_leakage(params, [0.0, 1.0], [0.0, slope])
+    scale = 1 / (1 - equations.SOURCE_RESISTANCE_OHM * slope)
+    for code in (12, 300, 724, 1012):
+        assert find_threshold(code, leaky) == pytest.approx(find_threshold(code, params) * scale,
+                                                             abs=0.01 * lsb(params))
+
+
+def test_leakage_pulls_both_ends_towards_mid_scale():
+    # 0.6 uA at 1 V is 0.31 LSB of the input, which moves inputs 0.2 LSB outside codes 12 and 1012 onto them
+    params = with_leakage(ideal(), [0.0, 0.1, 1.0], [-40e-9, 150e-9, 600e-9])
+    below = measure.threshold(12, params.vref) - 0.2 * lsb(params)
+    above = measure.threshold(1013, params.vref) + 0.2 * lsb(params)
+    assert code_of(below, ideal()) == 11
+    assert code_of(above, ideal()) == 1013
+    assert code_of(below, params) == 12
+    assert code_of(above, params) == 1012
+
+
+def test_equal_leakage_on_both_pins_cancels():
+    params = with_leakage(ideal(), [0.0, 1.0], [300e-9, 300e-9])
+    for vin in (-0.9, 0.0, 0.7):
+        assert equations.sampled_input(vin, params) == pytest.approx(equations.sampled_input(vin, ideal()), abs=1e-12)
+
+
 # SETTLING
 
 def test_settling_leaves_part_of_the_step_with_its_sign():
@@ -373,6 +422,13 @@ def test_sndr_of_a_known_sine_plus_noise():
     ("bit_caps_n", (-UNIT_CAP_F,) + ideal().bit_caps_n[1:]),
     ("bit_caps_p", (float("nan"),) + ideal().bit_caps_p[1:]),
     ("bit_caps_p", (None,) + ideal().bit_caps_p[1:]),
+    ("leakage_a", None),
+    ("leakage_a", (0.0,)),
+    ("leakage_a", (0.0, float("nan"))),
+    ("leakage_a", (0.0, 1e-7, 2e-7)),
+    ("leakage_levels_v", (1.0, 0.0)),
+    ("leakage_levels_v", (0.0, 0.0)),
+    ("leakage_levels_v", (0.0, "1")),
 ])
 def test_garbled_parameter_fails(field, value):
     with pytest.raises(ValueError):
@@ -386,6 +442,10 @@ def test_top_cap_below_its_array_fails():
 
 def test_negative_offset_is_valid():
     equations.validate(replace(ideal(), comparator_offset_v=-2e-3))
+
+
+def test_leakage_into_the_pin_is_valid():
+    equations.validate(replace(ideal(), leakage_a=(-40e-9, 0.0)))
 
 
 def test_convert_validates():

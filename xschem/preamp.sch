@@ -7,14 +7,17 @@ E {}
 C {ipin.sym} -500 -1000 0 0 {name=p1 lab=inp}
 C {ipin.sym} -500 -960 0 0 {name=p2 lab=inn}
 C {ipin.sym} -500 -920 0 0 {name=p3 lab=pre_en}
-C {ipin.sym} -500 -880 0 0 {name=p4 lab=pre_en_b}
+C {ipin.sym} -500 -880 0 0 {name=p4 lab=lat}
 C {ipin.sym} -500 -840 0 0 {name=p5 lab=done}
 C {opin.sym} -500 -800 0 0 {name=p6 lab=outp}
 C {opin.sym} -500 -760 0 0 {name=p7 lab=outn}
-C {ipin.sym} -500 -720 0 0 {name=p8 lab=nbias}
-C {ipin.sym} -500 -680 0 0 {name=p9 lab=vcasc}
-C {iopin.sym} -500 -640 0 0 {name=p10 lab=vdda}
-C {iopin.sym} -500 -600 0 0 {name=p11 lab=vss}
+C {ipin.sym} -500 -720 0 0 {name=p8 lab=nb_tail}
+C {ipin.sym} -500 -680 0 0 {name=p9 lab=nb_keep}
+C {ipin.sym} -500 -640 0 0 {name=p10 lab=nb_ramp}
+C {ipin.sym} -500 -600 0 0 {name=p11 lab=vpark}
+C {ipin.sym} -500 -560 0 0 {name=p12 lab=vcasc}
+C {iopin.sym} -500 -520 0 0 {name=p13 lab=vdda}
+C {iopin.sym} -500 -480 0 0 {name=p14 lab=vss}
 T {INPUT PAIR} -100 -1100 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 0 -950 0 0 {name=QP1 model=npn13G2 spiceprefix=X Nx=1 selft=0
 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
@@ -436,14 +439,14 @@ C {lab_pin.sym} 1100 50 0 1 {name=l272 lab=vss}
 T {as CLP} 1125 -5 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 160 0 0 {name=MKP l=8u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l273 lab=colp}
-C {lab_pin.sym} -20 160 0 0 {name=l274 lab=nbias}
+C {lab_pin.sym} -20 160 0 0 {name=l274 lab=nb_keep}
 C {lab_pin.sym} 20 190 0 1 {name=l275 lab=vss}
 C {lab_pin.sym} 20 160 0 1 {name=l276 lab=vss}
 T {0.8u/8u keep-alive,
 about 0.2 uA} 45 135 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 160 0 0 {name=MKN l=8u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 130 0 1 {name=l277 lab=coln}
-C {lab_pin.sym} 780 160 0 0 {name=l278 lab=nbias}
+C {lab_pin.sym} 780 160 0 0 {name=l278 lab=nb_keep}
 C {lab_pin.sym} 820 190 0 1 {name=l279 lab=vss}
 C {lab_pin.sym} 820 160 0 1 {name=l280 lab=vss}
 T {as MKP} 845 135 0 0 0.25 0.25 {}
@@ -463,131 +466,158 @@ C {lab_pin.sym} 20 520 0 1 {name=l288 lab=vss}
 T {as MON1} 45 495 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 660 0 0 {name=MT l=2u w=2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l289 lab=tail}
-C {lab_pin.sym} -20 660 0 0 {name=l290 lab=nbias}
+C {lab_pin.sym} -20 660 0 0 {name=l290 lab=nb_tail}
 C {lab_pin.sym} 20 690 0 1 {name=l291 lab=vss}
 C {lab_pin.sym} 20 660 0 1 {name=l292 lab=vss}
 T {4 units of the 2 uA
 reference, 8 uA} 45 635 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 520 0 0 {name=MOFF1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 520 0 0 {name=MDUMP l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 490 0 1 {name=l293 lab=vdda}
-C {lab_pin.sym} 580 520 0 0 {name=l294 lab=pre_en_b}
+C {lab_pin.sym} 580 520 0 0 {name=l294 lab=park_g}
 C {lab_pin.sym} 620 550 0 1 {name=l295 lab=tail}
 C {lab_pin.sym} 620 520 0 1 {name=l296 lab=vss}
-T {1u/0.45u switches: tail to vdda
-while off, so the mirror stays biased} 645 495 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 520 0 0 {name=MOFF2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 490 0 1 {name=l297 lab=vdda}
-C {lab_pin.sym} 1080 520 0 0 {name=l298 lab=run_b}
-C {lab_pin.sym} 1120 550 0 1 {name=l299 lab=tail}
-C {lab_pin.sym} 1120 520 0 1 {name=l300 lab=vss}
-T {as MOFF1} 1145 495 0 0 0.25 0.25 {}
+T {4u/0.45u dump: the tail current flows here
+while run is low. With its gate at vcm the tail
+parks 0.1 to 0.2 V under its running level, so
+the pair conducts at once on release} 645 495 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 420 0 0 {name=MPKP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 450 0 1 {name=l297 lab=park_g}
+C {lab_pin.sym} 1080 420 0 0 {name=l298 lab=run}
+C {lab_pin.sym} 1120 390 0 1 {name=l299 lab=vpark}
+C {lab_pin.sym} 1120 420 0 1 {name=l300 lab=vdda}
+T {1u/0.45u: dump gate at vpark
+while run is low} 1145 395 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 520 0 0 {name=MPKN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 490 0 1 {name=l301 lab=park_g}
+C {lab_pin.sym} 1080 520 0 0 {name=l302 lab=run}
+C {lab_pin.sym} 1120 550 0 1 {name=l303 lab=vss}
+C {lab_pin.sym} 1120 520 0 1 {name=l304 lab=vss}
+T {1u/0.45u: dump off while run is high} 1145 495 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 660 0 0 {name=MKE l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 630 0 1 {name=l301 lab=emit}
-C {lab_pin.sym} 580 660 0 0 {name=l302 lab=nbias}
-C {lab_pin.sym} 620 690 0 1 {name=l303 lab=vss}
-C {lab_pin.sym} 620 660 0 1 {name=l304 lab=vss}
+C {lab_pin.sym} 620 630 0 1 {name=l305 lab=emit}
+C {lab_pin.sym} 580 660 0 0 {name=l306 lab=nb_keep}
+C {lab_pin.sym} 620 690 0 1 {name=l307 lab=vss}
+C {lab_pin.sym} 620 660 0 1 {name=l308 lab=vss}
 T {0.5u/8u, about 0.1 uA: holds the
 emitter while the tail is off} 645 635 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 420 0 0 {name=MEQ1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 450 0 1 {name=l305 lab=outp}
-C {lab_pin.sym} 2080 420 0 0 {name=l306 lab=pre_en}
-C {lab_pin.sym} 2120 390 0 1 {name=l307 lab=outn}
-C {lab_pin.sym} 2120 420 0 1 {name=l308 lab=vdda}
+C {lab_pin.sym} 2120 450 0 1 {name=l309 lab=outp}
+C {lab_pin.sym} 2080 420 0 0 {name=l310 lab=pre_en}
+C {lab_pin.sym} 2120 390 0 1 {name=l311 lab=outn}
+C {lab_pin.sym} 2120 420 0 1 {name=l312 lab=vdda}
 T {1u/0.45u equaliser, on while
 pre_en or run is low} 2145 395 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2100 520 0 0 {name=MEQ2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 550 0 1 {name=l309 lab=outp}
-C {lab_pin.sym} 2080 520 0 0 {name=l310 lab=run}
-C {lab_pin.sym} 2120 490 0 1 {name=l311 lab=outn}
-C {lab_pin.sym} 2120 520 0 1 {name=l312 lab=vdda}
+C {lab_pin.sym} 2120 550 0 1 {name=l313 lab=outp}
+C {lab_pin.sym} 2080 520 0 0 {name=l314 lab=run}
+C {lab_pin.sym} 2120 490 0 1 {name=l315 lab=outn}
+C {lab_pin.sym} 2120 520 0 1 {name=l316 lab=vdda}
 T {as MEQ1} 2145 495 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 320 0 0 {name=MRSP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 350 0 1 {name=l317 lab=outp}
+C {lab_pin.sym} 2080 320 0 0 {name=l318 lab=run}
+C {lab_pin.sym} 2120 290 0 1 {name=l319 lab=vdda}
+C {lab_pin.sym} 2120 320 0 1 {name=l320 lab=vdda}
+T {1u/0.45u output resets to vdda while run
+is low: the latch's reset kicks both outputs
+up by up to 0.4 V through its input pair} 2145 295 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2350 320 0 0 {name=MRSN l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2370 350 0 1 {name=l321 lab=outn}
+C {lab_pin.sym} 2330 320 0 0 {name=l322 lab=run}
+C {lab_pin.sym} 2370 290 0 1 {name=l323 lab=vdda}
+C {lab_pin.sym} 2370 320 0 1 {name=l324 lab=vdda}
+T {as MRSP} 2395 295 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 420 0 0 {name=MEQC1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 450 0 1 {name=l313 lab=colp}
-C {lab_pin.sym} 2580 420 0 0 {name=l314 lab=pre_en}
-C {lab_pin.sym} 2620 390 0 1 {name=l315 lab=coln}
-C {lab_pin.sym} 2620 420 0 1 {name=l316 lab=vdda}
+C {lab_pin.sym} 2620 450 0 1 {name=l325 lab=colp}
+C {lab_pin.sym} 2580 420 0 0 {name=l326 lab=pre_en}
+C {lab_pin.sym} 2620 390 0 1 {name=l327 lab=coln}
+C {lab_pin.sym} 2620 420 0 1 {name=l328 lab=vdda}
 T {1u/0.45u collector equaliser: the
 collectors keep the last decision
 otherwise (code 767 read 768)} 2645 395 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 520 0 0 {name=MEQC2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 550 0 1 {name=l317 lab=colp}
-C {lab_pin.sym} 2580 520 0 0 {name=l318 lab=run}
-C {lab_pin.sym} 2620 490 0 1 {name=l319 lab=coln}
-C {lab_pin.sym} 2620 520 0 1 {name=l320 lab=vdda}
+C {lab_pin.sym} 2620 550 0 1 {name=l329 lab=colp}
+C {lab_pin.sym} 2580 520 0 0 {name=l330 lab=run}
+C {lab_pin.sym} 2620 490 0 1 {name=l331 lab=coln}
+C {lab_pin.sym} 2620 520 0 1 {name=l332 lab=vdda}
 T {as MEQC1} 2645 495 0 0 0.25 0.25 {}
 T {SETTLE TIMER} -100 760 0 0 0.4 0.4 {}
-T {run rises a fixed ramp time after pre_en has risen and done has fallen, so the pair starts from balance
+T {run rises a fixed ramp time after pre_en has risen and lat has fallen, so the pair starts from balance
 once the DAC has settled. It falls within three gate delays of done, so the tail still stops at the decision.} -100 790 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 420 0 0 {name=MINVP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 450 0 1 {name=l321 lab=done_b}
-C {lab_pin.sym} 1580 420 0 0 {name=l322 lab=done}
-C {lab_pin.sym} 1620 390 0 1 {name=l323 lab=vdda}
-C {lab_pin.sym} 1620 420 0 1 {name=l324 lab=vdda}
-T {done_b inverter} 1645 395 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 520 0 0 {name=MINVN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 490 0 1 {name=l325 lab=done_b}
-C {lab_pin.sym} 1580 520 0 0 {name=l326 lab=done}
-C {lab_pin.sym} 1620 550 0 1 {name=l327 lab=vss}
-C {lab_pin.sym} 1620 520 0 1 {name=l328 lab=vss}
-T {0.5u/0.45u} 1645 495 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 420 0 0 {name=MHP1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 450 0 1 {name=l333 lab=done_b}
+C {lab_pin.sym} 1580 420 0 0 {name=l334 lab=done}
+C {lab_pin.sym} 1620 390 0 1 {name=l335 lab=vdda}
+C {lab_pin.sym} 1620 420 0 1 {name=l336 lab=vdda}
+T {done_b NAND of done and lat: the ramp
+starts as lat falls, not when the latch
+has reset, as it does from pre_en at the MSB} 1645 395 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 320 0 0 {name=MHP2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 350 0 1 {name=l337 lab=done_b}
+C {lab_pin.sym} 1580 320 0 0 {name=l338 lab=lat}
+C {lab_pin.sym} 1620 290 0 1 {name=l339 lab=vdda}
+C {lab_pin.sym} 1620 320 0 1 {name=l340 lab=vdda}
+T {as MHP1} 1645 295 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 520 0 0 {name=MHN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 490 0 1 {name=l341 lab=done_b}
+C {lab_pin.sym} 1580 520 0 0 {name=l342 lab=done}
+C {lab_pin.sym} 1620 550 0 1 {name=l343 lab=hold_m}
+C {lab_pin.sym} 1620 520 0 1 {name=l344 lab=vss}
+T {1u/0.45u series pair} 1645 495 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 620 0 0 {name=MHN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 590 0 1 {name=l345 lab=hold_m}
+C {lab_pin.sym} 1580 620 0 0 {name=l346 lab=lat}
+C {lab_pin.sym} 1620 650 0 1 {name=l347 lab=vss}
+C {lab_pin.sym} 1620 620 0 1 {name=l348 lab=vss}
+T {as MHN1} 1645 595 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MRP1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 930 0 1 {name=l329 lab=ramp}
-C {lab_pin.sym} -20 900 0 0 {name=l330 lab=pre_en}
-C {lab_pin.sym} 20 870 0 1 {name=l331 lab=vdda}
-C {lab_pin.sym} 20 900 0 1 {name=l332 lab=vdda}
+C {lab_pin.sym} 20 930 0 1 {name=l349 lab=ramp}
+C {lab_pin.sym} -20 900 0 0 {name=l350 lab=pre_en}
+C {lab_pin.sym} 20 870 0 1 {name=l351 lab=vdda}
+C {lab_pin.sym} 20 900 0 1 {name=l352 lab=vdda}
 T {1u/0.45u, resets the ramp
 while pre_en is low or done high} 45 875 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 900 0 0 {name=MRP2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 930 0 1 {name=l333 lab=ramp}
-C {lab_pin.sym} 480 900 0 0 {name=l334 lab=done_b}
-C {lab_pin.sym} 520 870 0 1 {name=l335 lab=vdda}
-C {lab_pin.sym} 520 900 0 1 {name=l336 lab=vdda}
+C {lab_pin.sym} 520 930 0 1 {name=l353 lab=ramp}
+C {lab_pin.sym} 480 900 0 0 {name=l354 lab=done_b}
+C {lab_pin.sym} 520 870 0 1 {name=l355 lab=vdda}
+C {lab_pin.sym} 520 900 0 1 {name=l356 lab=vdda}
 T {as MRP1} 545 875 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MRN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 970 0 1 {name=l337 lab=ramp}
-C {lab_pin.sym} -20 1000 0 0 {name=l338 lab=pre_en}
-C {lab_pin.sym} 20 1030 0 1 {name=l339 lab=ramp_m1}
-C {lab_pin.sym} 20 1000 0 1 {name=l340 lab=vss}
+C {lab_pin.sym} 20 970 0 1 {name=l357 lab=ramp}
+C {lab_pin.sym} -20 1000 0 0 {name=l358 lab=pre_en}
+C {lab_pin.sym} 20 1030 0 1 {name=l359 lab=ramp_m1}
+C {lab_pin.sym} 20 1000 0 1 {name=l360 lab=vss}
 T {1u/0.45u series switches} 45 975 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=MRN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1070 0 1 {name=l341 lab=ramp_m1}
-C {lab_pin.sym} -20 1100 0 0 {name=l342 lab=done_b}
-C {lab_pin.sym} 20 1130 0 1 {name=l343 lab=ramp_m2}
-C {lab_pin.sym} 20 1100 0 1 {name=l344 lab=vss}
+C {lab_pin.sym} 20 1070 0 1 {name=l361 lab=ramp_m1}
+C {lab_pin.sym} -20 1100 0 0 {name=l362 lab=done_b}
+C {lab_pin.sym} 20 1130 0 1 {name=l363 lab=ramp_m2}
+C {lab_pin.sym} 20 1100 0 1 {name=l364 lab=vss}
 T {as MRN1} 45 1075 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MRL l=2u w=2u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l345 lab=ramp_m2}
-C {lab_pin.sym} -20 1200 0 0 {name=l346 lab=nbias}
-C {lab_pin.sym} 20 1230 0 1 {name=l347 lab=vss}
-C {lab_pin.sym} 20 1200 0 1 {name=l348 lab=vss}
+C {lab_pin.sym} 20 1170 0 1 {name=l365 lab=ramp_m2}
+C {lab_pin.sym} -20 1200 0 0 {name=l366 lab=nb_ramp}
+C {lab_pin.sym} 20 1230 0 1 {name=l367 lab=vss}
+C {lab_pin.sym} 20 1200 0 1 {name=l368 lab=vss}
 T {4 units of the 2 uA
 reference: the ramp current} 45 1175 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 500 1050 0 0 {name=CR model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 500 1020 0 1 {name=l349 lab=ramp}
-C {lab_pin.sym} 500 1080 0 1 {name=l350 lab=vss}
-T {14 fF: with the devices, about 8 ns
-from release to run at 8 uA} 525 1025 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 500 1050 0 0 {name=CR model=cap_cmim w=2.4e-6 l=2.4e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 500 1020 0 1 {name=l369 lab=ramp}
+C {lab_pin.sym} 500 1080 0 1 {name=l370 lab=vss}
+T {9 fF: with the drawn ramp wiring (18 fF)
+and the devices, about 10 ns from the
+falling edge to run at 8 uA} 525 1025 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 900 0 0 {name=MRIP l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 930 0 1 {name=l351 lab=run}
-C {lab_pin.sym} 980 900 0 0 {name=l352 lab=ramp}
-C {lab_pin.sym} 1020 870 0 1 {name=l353 lab=vdda}
-C {lab_pin.sym} 1020 900 0 1 {name=l354 lab=vdda}
+C {lab_pin.sym} 1020 930 0 1 {name=l371 lab=run}
+C {lab_pin.sym} 980 900 0 0 {name=l372 lab=ramp}
+C {lab_pin.sym} 1020 870 0 1 {name=l373 lab=vdda}
+C {lab_pin.sym} 1020 900 0 1 {name=l374 lab=vdda}
 T {P 0.5u/2u: limits the crossing current
 while the ramp falls slowly} 1045 875 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1000 0 0 {name=MRIN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 970 0 1 {name=l355 lab=run}
-C {lab_pin.sym} 980 1000 0 0 {name=l356 lab=ramp}
-C {lab_pin.sym} 1020 1030 0 1 {name=l357 lab=vss}
-C {lab_pin.sym} 1020 1000 0 1 {name=l358 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 900 0 0 {name=MRBP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 930 0 1 {name=l359 lab=run_b}
-C {lab_pin.sym} 1480 900 0 0 {name=l360 lab=run}
-C {lab_pin.sym} 1520 870 0 1 {name=l361 lab=vdda}
-C {lab_pin.sym} 1520 900 0 1 {name=l362 lab=vdda}
-T {P 1u, N 0.5u: run_b inverter} 1545 875 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1000 0 0 {name=MRBN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 970 0 1 {name=l363 lab=run_b}
-C {lab_pin.sym} 1480 1000 0 0 {name=l364 lab=run}
-C {lab_pin.sym} 1520 1030 0 1 {name=l365 lab=vss}
-C {lab_pin.sym} 1520 1000 0 1 {name=l366 lab=vss}
+C {lab_pin.sym} 1020 970 0 1 {name=l375 lab=run}
+C {lab_pin.sym} 980 1000 0 0 {name=l376 lab=ramp}
+C {lab_pin.sym} 1020 1030 0 1 {name=l377 lab=vss}
+C {lab_pin.sym} 1020 1000 0 1 {name=l378 lab=vss}
 T {Generated by xschem/draw/comparator_cells.py (make schematics). Edit the script, not this file.} -500 -1200 0 0 0.3 0.3 {}

@@ -9,8 +9,9 @@ SCRIPT = Path(__file__).name
 
 def preamp():
     s = Sch()
-    port_column(s, [("inp", "in"), ("inn", "in"), ("pre_en", "in"), ("pre_en_b", "in"), ("done", "in"),
-              ("outp", "out"), ("outn", "out"), ("nbias", "in"), ("vcasc", "in"), ("vdda", "io"), ("vss", "io")])
+    port_column(s, [("inp", "in"), ("inn", "in"), ("pre_en", "in"), ("lat", "in"), ("done", "in"),
+              ("outp", "out"), ("outn", "out"), ("nb_tail", "in"), ("nb_keep", "in"), ("nb_ramp", "in"), ("vpark", "in"),
+              ("vcasc", "in"), ("vdda", "io"), ("vss", "io")])
 
     s.text(-100, -1100, "INPUT PAIR", 0.4)
     for side, base, col, x0 in (("P", "inp", "colp", 0), ("N", "inn", "coln", 1500)):
@@ -26,36 +27,39 @@ def preamp():
     s.mos("nh", 800, -100, "MCN", "outp", "vcasc", "coln", "vss", "4u", "0.5u", note="as MCP")
     s.cmim(300, 20, "CLP", "outn", "vss", "9.2e-6", "9.2e-6", note="128 fF: A0 CL about\n1.8 pF at ff_hot")
     s.cmim(1100, 20, "CLN", "outp", "vss", "9.2e-6", "9.2e-6", note="as CLP")
-    s.mos("nh", 0, 160, "MKP", "colp", "nbias", "vss", "vss", "0.8u", "8u", note="0.8u/8u keep-alive,\nabout 0.2 uA")
-    s.mos("nh", 800, 160, "MKN", "coln", "nbias", "vss", "vss", "0.8u", "8u", note="as MKP")
+    s.mos("nh", 0, 160, "MKP", "colp", "nb_keep", "vss", "vss", "0.8u", "8u", note="0.8u/8u keep-alive,\nabout 0.2 uA")
+    s.mos("nh", 800, 160, "MKN", "coln", "nb_keep", "vss", "vss", "0.8u", "8u", note="as MKP")
 
     s.text(-100, 300, "TAIL AND STEERING", 0.4)
     s.mos("nh", 0, 420, "MON1", "emit", "pre_en", "on", "vss", "1u", "0.45u", note="1u/0.45u switches: tail into the\npair while pre_en and run are high")
     s.mos("nh", 0, 520, "MON2", "on", "run", "tail", "vss", "1u", "0.45u", note="as MON1")
-    s.mos("nh", 0, 660, "MT", "tail", "nbias", "vss", "vss", "2u", "2u", m=4, note="4 units of the 2 uA\nreference, 8 uA")
-    s.mos("nh", 600, 520, "MOFF1", "vdda", "pre_en_b", "tail", "vss", "1u", "0.45u", note="1u/0.45u switches: tail to vdda\nwhile off, so the mirror stays biased")
-    s.mos("nh", 1100, 520, "MOFF2", "vdda", "run_b", "tail", "vss", "1u", "0.45u", note="as MOFF1")
-    s.mos("nh", 600, 660, "MKE", "emit", "nbias", "vss", "vss", "0.5u", "8u", note="0.5u/8u, about 0.1 uA: holds the\nemitter while the tail is off")
+    s.mos("nh", 0, 660, "MT", "tail", "nb_tail", "vss", "vss", "2u", "2u", m=4, note="4 units of the 2 uA\nreference, 8 uA")
+    s.mos("nh", 600, 520, "MDUMP", "vdda", "park_g", "tail", "vss", "4u", "0.45u", note="4u/0.45u dump: the tail current flows here\nwhile run is low. With its gate at vcm the tail\nparks 0.1 to 0.2 V under its running level, so\nthe pair conducts at once on release")
+    s.mos("ph", 1100, 420, "MPKP", "park_g", "run", "vpark", "vdda", "1u", "0.45u", note="1u/0.45u: dump gate at vpark\nwhile run is low")
+    s.mos("nh", 1100, 520, "MPKN", "park_g", "run", "vss", "vss", "1u", "0.45u", note="1u/0.45u: dump off while run is high")
+    s.mos("nh", 600, 660, "MKE", "emit", "nb_keep", "vss", "vss", "0.5u", "8u", note="0.5u/8u, about 0.1 uA: holds the\nemitter while the tail is off")
     s.mos("ph", 2100, 420, "MEQ1", "outp", "pre_en", "outn", "vdda", "1u", "0.45u", note="1u/0.45u equaliser, on while\npre_en or run is low")
     s.mos("ph", 2100, 520, "MEQ2", "outp", "run", "outn", "vdda", "1u", "0.45u", note="as MEQ1")
+    s.mos("ph", 2100, 320, "MRSP", "outp", "run", "vdda", "vdda", "1u", "0.45u", note="1u/0.45u output resets to vdda while run\nis low: the latch's reset kicks both outputs\nup by up to 0.4 V through its input pair")
+    s.mos("ph", 2350, 320, "MRSN", "outn", "run", "vdda", "vdda", "1u", "0.45u", note="as MRSP")
     s.mos("ph", 2600, 420, "MEQC1", "colp", "pre_en", "coln", "vdda", "1u", "0.45u", note="1u/0.45u collector equaliser: the\ncollectors keep the last decision\notherwise (code 767 read 768)")
     s.mos("ph", 2600, 520, "MEQC2", "colp", "run", "coln", "vdda", "1u", "0.45u", note="as MEQC1")
 
     s.text(-100, 760, "SETTLE TIMER", 0.4)
-    s.text(-100, 790, "run rises a fixed ramp time after pre_en has risen and done has fallen, so the pair starts from balance\n"
+    s.text(-100, 790, "run rises a fixed ramp time after pre_en has risen and lat has fallen, so the pair starts from balance\n"
                       "once the DAC has settled. It falls within three gate delays of done, so the tail still stops at the decision.")
-    s.mos("ph", 1600, 420, "MINVP", "done_b", "done", "vdda", "vdda", "1u", "0.45u", note="done_b inverter")
-    s.mos("nh", 1600, 520, "MINVN", "done_b", "done", "vss", "vss", "0.5u", "0.45u", note="0.5u/0.45u")
+    s.mos("ph", 1600, 420, "MHP1", "done_b", "done", "vdda", "vdda", "1u", "0.45u", note="done_b NAND of done and lat: the ramp\nstarts as lat falls, not when the latch\nhas reset, as it does from pre_en at the MSB")
+    s.mos("ph", 1600, 320, "MHP2", "done_b", "lat", "vdda", "vdda", "1u", "0.45u", note="as MHP1")
+    s.mos("nh", 1600, 520, "MHN1", "done_b", "done", "hold_m", "vss", "1u", "0.45u", note="1u/0.45u series pair")
+    s.mos("nh", 1600, 620, "MHN2", "hold_m", "lat", "vss", "vss", "1u", "0.45u", note="as MHN1")
     s.mos("ph", 0, 900, "MRP1", "ramp", "pre_en", "vdda", "vdda", "1u", "0.45u", note="1u/0.45u, resets the ramp\nwhile pre_en is low or done high")
     s.mos("ph", 500, 900, "MRP2", "ramp", "done_b", "vdda", "vdda", "1u", "0.45u", note="as MRP1")
     s.mos("nh", 0, 1000, "MRN1", "ramp", "pre_en", "ramp_m1", "vss", "1u", "0.45u", note="1u/0.45u series switches")
     s.mos("nh", 0, 1100, "MRN2", "ramp_m1", "done_b", "ramp_m2", "vss", "1u", "0.45u", note="as MRN1")
-    s.mos("nh", 0, 1200, "MRL", "ramp_m2", "nbias", "vss", "vss", "2u", "2u", m=4, note="4 units of the 2 uA\nreference: the ramp current")
-    s.cmim(500, 1050, "CR", "ramp", "vss", "3e-6", "3e-6", note="14 fF: with the devices, about 8 ns\nfrom release to run at 8 uA")
+    s.mos("nh", 0, 1200, "MRL", "ramp_m2", "nb_ramp", "vss", "vss", "2u", "2u", m=4, note="4 units of the 2 uA\nreference: the ramp current")
+    s.cmim(500, 1050, "CR", "ramp", "vss", "2.4e-6", "2.4e-6", note="9 fF: with the drawn ramp wiring (18 fF)\nand the devices, about 10 ns from the\nfalling edge to run at 8 uA")
     s.mos("ph", 1000, 900, "MRIP", "run", "ramp", "vdda", "vdda", "0.5u", "2u", note="P 0.5u/2u: limits the crossing current\nwhile the ramp falls slowly")
     s.mos("nh", 1000, 1000, "MRIN", "run", "ramp", "vss", "vss", "0.5u", "0.45u")
-    s.mos("ph", 1500, 900, "MRBP", "run_b", "run", "vdda", "vdda", "1u", "0.45u", note="P 1u, N 0.5u: run_b inverter")
-    s.mos("nh", 1500, 1000, "MRBN", "run_b", "run", "vss", "vss", "0.5u", "0.45u")
 
     s.write(f"{OUT}/preamp.sch", SCRIPT)
 
@@ -127,22 +131,38 @@ def down_shifter():
 
 def bias():
     s = Sch()
-    port_column(s, [("ibias", "in"), ("vcm", "in"), ("nbias", "out"), ("vcasc", "out"), ("vdda", "io"), ("vss", "io")], y=-500)
+    port_column(s, [("ibias", "in"), ("vcm", "in"), ("nb_tail", "out"), ("nb_keep", "out"), ("nb_ramp", "out"),
+                    ("nb_latch", "out"), ("vcasc", "out"), ("vdda", "io"), ("vss", "io")], y=-500)
 
     s.text(-100, -600, "REFERENCE", 0.4)
     s.mos("nh", 0, -460, "MREF", "ibias", "ibias", "vss", "vss", "2u", "2u", m=5, note="2u/2u x 5 sinks ibias,\n2 uA a unit")
-    s.rppd(500, -460, "RF", "ibias", "nbias", "1e-6", "95.6e-6", 3, note="100 k")
-    s.cmim(800, -460, "CF", "nbias", "vss", "20e-6", "20e-6", note="0.6 pF, filters nbias\nagainst latch kicks")
+    s.rppd(500, -460, "RF", "ibias", "nref", "1e-6", "95.6e-6", 3, note="100 k")
+    s.cmim(800, -460, "CF", "nref", "vss", "20e-6", "20e-6", note="0.6 pF, filters the reference\nfor the PMOS mirror")
 
-    s.text(-100, -330, "CASCODE GATE", 0.4)
-    s.mos("ph", 0, -220, "MPD", "pgate", "pgate", "vdda", "vdda", "2u", "2u", note="2u/2u mirror, 1:1")
-    s.mos("ph", 500, -220, "MPC", "vcasc", "pgate", "vdda", "vdda", "2u", "2u", note="as MPD")
-    s.mos("nh", 0, -80, "MSINK", "pgate", "nbias", "vss", "vss", "2u", "2u", note="one unit, 2 uA")
-    s.mos("nh", 500, -80, "MREP", "vcasc", "vcasc", "shift", "vss", "2u", "0.5u", note="2u/0.5u, half a cascode\nat half its current")
-    s.rppd(520, 60, "RSH", "shift", "vcm", "1e-6", "95.6e-6", 5, note="150 k, 0.3 V at 2 uA, so\nvcasc follows vcm")
-    s.cmim(900, -220, "CC", "vcasc", "vss", "10e-6", "10e-6", note="150 fF")
+    s.text(-100, -330, "PMOS MIRROR", 0.4)
+    s.mos("nh", 0, -80, "MSINK", "pgate", "nref", "vss", "vss", "2u", "2u", note="one unit, 2 uA")
+    s.mos("ph", 0, -220, "MPD", "pgate", "pgate", "vdda", "vdda", "2u", "2u", note="2u/2u, 1:1 into each leg")
+    s.cmim(300, -220, "CPG", "pgate", "vdda", "10e-6", "10e-6", note="150 fF to vdda, holds the\nmirror gate against the legs' kicks")
 
-    wire_loads(s, [("cw_nbias", "nbias", "30f"), ("cw_vcasc", "vcasc", "20f")], 0, 280)
+    s.text(1200, -330, "BIAS LEGS", 0.4)
+    s.text(1200, -300, "Each consumer has its own 2 uA diode and decoupling, so a switching drain kicks only its own gate\n"
+                       "and recovers within a few ns; the diodes are the consumers' 2u/2u unit, so each gate sits where one\n"
+                       "shared nbias did.")
+    for i, (leg, cap, note) in enumerate((("nb_tail", "35e-6", "preamp tail, 8 uA"), ("nb_ramp", "15e-6", "settle timer ramp, 8 uA"),
+                                          ("nb_latch", "25e-6", "latch limiter"), ("nb_keep", "10e-6", "keep-alive sinks, clk_watch"))):
+        x = 1200 + 600 * i
+        s.mos("ph", x, -220, f"MP{i + 1}", leg, "pgate", "vdda", "vdda", "2u", "2u", note=f"{note}: 2 uA" if i == 0 else "as MP1")
+        s.mos("nh", x, -80, f"MN{i + 1}", leg, leg, "vss", "vss", "2u", "2u", note="diode, one 2u/2u unit" if i == 0 else "as MN1")
+        s.cmim(x + 300, -80, f"CD{i + 1}", leg, "vss", cap, cap, note=f"{float(cap) * 1e6:.0f} um square")
+
+    s.text(-100, 120, "CASCODE GATE", 0.4)
+    s.mos("ph", 500, 200, "MPC", "vcasc", "pgate", "vdda", "vdda", "2u", "2u", note="as MPD")
+    s.mos("nh", 500, 300, "MREP", "vcasc", "vcasc", "shift", "vss", "2u", "0.5u", note="2u/0.5u, half a cascode\nat half its current")
+    s.rppd(520, 440, "RSH", "shift", "vcm", "1e-6", "95.6e-6", 5, note="150 k, 0.3 V at 2 uA, so\nvcasc follows vcm")
+    s.cmim(900, 200, "CC", "vcasc", "vss", "10e-6", "10e-6", note="150 fF")
+
+    wire_loads(s, [("cw_nref", "nref", "10f"), ("cw_vcasc", "vcasc", "20f"), ("cw_nb_tail", "nb_tail", "20f"),
+                   ("cw_nb_ramp", "nb_ramp", "20f"), ("cw_nb_latch", "nb_latch", "20f"), ("cw_nb_keep", "nb_keep", "40f")], 0, 800)
     s.write(f"{OUT}/bias.sch", SCRIPT)
 
 

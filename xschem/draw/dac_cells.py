@@ -34,8 +34,8 @@ def bp_driver(path):
     s = Sch()
     ports(s, [("out", "out"), ("in", "d"), ("in", "en"), ("io", "vref"), ("io", "vdd"), ("io", "vss")])
     s.text(0, -80, "ENABLE INVERTER", 0.4)
-    s.mos("pl", 200, 0, "M1", "en_b", "en", "vdd", "vdd", "1u", "0.13u", note="small, two gates of load")
-    s.mos("nl", 200, 100, "M2", "en_b", "en", "vss", "vss", "0.5u", "0.13u", note="small, two gates of load")
+    s.mos("pl", 200, 0, "M1", "en_b", "en", "vdd", "vdd", "2u", "0.13u", note="2u: two gates of 8u and 4u")
+    s.mos("nl", 200, 100, "M2", "en_b", "en", "vss", "vss", "1u", "0.13u", note="1u")
 
     s.text(500, -80, "PULL-UP GATE, NAND2", 0.4)
     s.mos("pl", 600, 0, "M3", "gate_p", "d", "vdd", "vdd", "2u", "0.13u", note="2u: swings the 24u switch gate")
@@ -44,21 +44,22 @@ def bp_driver(path):
     s.mos("nl", 600, 300, "M6", "nand_mid", "en", "vss", "vss", "2u", "0.13u", note="2u series pair")
 
     s.text(1000, -80, "PULL-DOWN GATE, NOR2", 0.4)
-    s.mos("pl", 1100, 0, "M7", "nor_mid", "d", "vdd", "vdd", "2u", "0.13u", note="2u series pair")
-    s.mos("pl", 1100, 100, "M8", "gate_n", "en_b", "nor_mid", "vdd", "2u", "0.13u", note="2u series pair")
-    s.mos("nl", 1100, 200, "M9", "gate_n", "d", "vss", "vss", "1u", "0.13u", note="1u: two gates of 8u to pull")
-    s.mos("nl", 1100, 300, "M10", "gate_n", "en_b", "vss", "vss", "1u", "0.13u", note="1u: two gates of 8u to pull")
+    s.mos("pl", 1100, 0, "M7", "nor_mid", "d", "vdd", "vdd", "8u", "0.13u", note="8u series pair: swings\nabout 110 fF of switch gates")
+    s.mos("pl", 1100, 100, "M8", "gate_n", "en_b", "nor_mid", "vdd", "8u", "0.13u", note="as M7")
+    s.mos("nl", 1100, 200, "M9", "gate_n", "d", "vss", "vss", "4u", "0.13u", note="4u: the stacked switch gates")
+    s.mos("nl", 1100, 300, "M10", "gate_n", "en_b", "vss", "vss", "4u", "0.13u", note="as M9")
 
     s.text(1500, -80, "OUTPUT SWITCHES", 0.4)
     s.mos("pl", 1600, 0, "M11", "out", "gate_p", "vref", "vref", "24u", "0.13u", ng=8,
           note="24u/0.13u: about 120 ohm with vref 1.0 V at ss_cold")
-    s.mos("nl", 1600, 100, "M12", "out", "gate_n", "vss", "vss", "8u", "0.13u", ng=4,
-          note="8u/0.13u: about 110 ohm at ss_cold")
+    s.mos("nl", 1600, 100, "M12", "out", "gate_n", "stack", "vss", "24u", "0.13u", ng=12,
+          note="24u/0.13u over an 80u/0.45u sg13_hv NMOS: about 113 ohm\nat ss_cold. The thick-oxide device cuts the off leakage from\na bottom plate at full scale while the input tracks, from\n54 nA to 3 nA a driver at ff_hot")
+    s.mos("nh", 1600, 200, "M13", "stack", "gate_n", "vss", "vss", "80u", "0.45u", ng=16, note="80u/0.45u sg13_hv")
     s.text(1500, 170, "The switch well sits on vref, so vref cannot forward-bias it into vdd while vdd is absent.")
 
     s.text(1500, 200, "WIRE LOADS", 0.4)
     s.wire_cap(1600, 300, "cw_gate_p", "gate_p", "vss", "4f", note="gate run across 8 fingers")
-    s.wire_cap(1800, 300, "cw_gate_n", "gate_n", "vss", "2f", note="gate run across 4 fingers")
+    s.wire_cap(1800, 300, "cw_gate_n", "gate_n", "vss", "6f", note="gate run across 28 fingers")
     s.write(path, SCRIPT)
 
 

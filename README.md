@@ -21,17 +21,17 @@ Full scale is 2.0 V peak-to-peak differential around a 0.5 V input common mode, 
 | Block | Domain | Content |
 |---|---|---|
 | cap_array | | 512..1 units of cap_cmim 2 x 2 um plus a dummy unit, 6.5 pF a side |
-| bp_driver | vdd | sg13_lv tri-state driver, vref or vss onto one bit's bottom plates |
+| bp_driver | vdd | tri-state driver, vref or vss onto one bit's bottom plates; the pull-down is an sg13_lv switch over an sg13_hv NMOS, so it barely leaks while the input tracks |
 | drive_enable | vdd | enables a side's eleven bp_drivers only once both input_tg gates are off (break before make) |
 | vref_switch | vdda | sg13_hv NMOS from the vref pin to one side's driver rail, open while vdd is absent |
 | input_tg | vdda | sg13_hv transmission gate from the input to one bottom plate |
 | top_switch | vdda | sg13_hv NMOS from vcm to the top plate |
-| preamp | vdda | 32 + 32 npn13G2 units, sg13_hv cascodes, rppd loads, 8 uA steered tail, equalising switches, keep-alive sinks, and a settle timer that holds the pair at balance for about 8 ns after each DAC step |
+| preamp | vdda | 32 + 32 npn13G2 units, sg13_hv cascodes, rppd loads, an 8 uA tail steered between the pair and a dump device that parks the tail node just below its running level, equalising and output reset switches, keep-alive sinks, and a settle timer that holds the pair at balance for about 10 ns after each falling clock edge |
 | latch | vdda | sg13_hv StrongARM with a current-limited tail and a done output |
 | down_shifter | vdda to vdd | dec_p and dec_n, both 1 in reset, one falls on a decision |
 | up_shifter | vdd to vdda | four of them (smp_top, smp_in, pre_en, lat), with leakers that hold the tracking state without vdd, and a fifth with its input on vdd that gives vdd_ok |
-| bias | vdda | ibias mirror and a cascode gate referred to vcm |
-| clk_watch | vdd | two timing capacitors, one for each clock phase, discharged by sinks from nbias; clk_lost rises after about 440 ns without an edge |
+| bias | vdda | ibias mirror, a 2 uA diode leg with its own decoupling capacitor for each consumer (tail, settle timer ramp, latch limiter, keep-alive sinks and clk_watch), and a cascode gate referred to vcm |
+| clk_watch | vdd | two timing capacitors, one for each clock phase, discharged by sinks from the keep-alive bias leg; clk_lost rises after about 440 ns without an edge |
 | sar_ctrl | vdd | SystemVerilog sequencer, 12 clocks a conversion, serial test mode; clk_lost resets the sequencer alone |
 
 Leaf cells are xschem schematics in xschem/, each device with a note on its size. The sheets are written by the scripts in xschem/draw (`make schematics`), so a change goes into the script, and the build netlists them with xschem. The levels above them (comparator_core, cdac, rolsar_analog) are hand-written SPICE in netlist/, and the logic is rtl/sar_ctrl.sv.
