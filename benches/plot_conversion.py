@@ -77,11 +77,11 @@ def plot_conducting(raw_path, image_path, title):
     waves = read_raw(raw_path)
     time = waves["time"] * 1e9
     run_wave = next(waves[name] for name in ("v(xana.xcomp.xpreamp_run)", "v(xana.xcomp.xpreamp.run)") if name in waves)
-    vdda = run_wave.max()
-    run = run_wave > 0.5 * vdda
+    run = run_wave > 0.5 * run_wave.max()
+    vdda = float(np.interp(wd.frame_start_ns(0), time, 0.5 * (waves["v(xana.xcomp.amp_p)"] + waves["v(xana.xcomp.amp_n)"])))
     lat = waves["v(xana.lat_a)"]
-    releases = crossings(waves["time"], run_wave, 0.5 * vdda)
-    fires = crossings(waves["time"], lat, 0.5 * vdda)
+    releases = crossings(waves["time"], run_wave, 0.5 * run_wave.max())
+    fires = crossings(waves["time"], lat, 0.5 * lat.max())
     drop = (vdda - 0.5 * (waves["v(xana.xcomp.amp_p)"] + waves["v(xana.xcomp.amp_n)"])) * 1e3
     amp = (waves["v(xana.xcomp.amp_p)"] - waves["v(xana.xcomp.amp_n)"]) * 1e3
     residue = (waves["v(xana.top_n)"] - waves["v(xana.top_p)"]) * 1e3
@@ -89,11 +89,11 @@ def plot_conducting(raw_path, image_path, title):
     figure, axes = plt.subplots(4, 1, figsize=(7, 7), sharex=True, layout="constrained",
                                 gridspec_kw={"height_ratios": [0.6, 1, 1, 1]})
     axes[0].plot(time, waves["v(clk)"], lw=0.8, label="clk")
-    axes[0].plot(time, lat / vdda * waves["v(clk)"].max(), lw=0.8, label="lat (scaled)")
+    axes[0].plot(time, lat / lat.max() * waves["v(clk)"].max(), lw=0.8, label="lat (scaled)")
     axes[0].set_ylabel("V")
     axes[0].legend(loc="upper right", fontsize=7)
     axes[1].plot(time, drop, lw=0.8)
-    axes[1].set_ylabel("outputs' CM\nbelow vdda (mV)")
+    axes[1].set_ylabel("outputs' CM\nbelow rest (mV)")
     axes[2].plot(time, amp, lw=0.8)
     axes[2].set_ylabel("preamp out (mV)")
     axes[2].set_ylim(-120, 120)
@@ -107,7 +107,7 @@ def plot_conducting(raw_path, image_path, title):
         if after:
             axes[1].annotate(f"{(after[0] - start) * 1e9:.0f} ns", ((start + after[0]) * 0.5e9, 0.92),
                              xycoords=("data", "axes fraction"), ha="center", fontsize=6)
-    axes[0].set_title(f"One conversion, {title} (extracted comparator core); shaded: pair conducting", fontsize=9)
+    axes[0].set_title(f"{title}, extracted core; shaded: pair conducting", fontsize=9)
     axes[0].set_xlim(wd.frame_start_ns(0), wd.frame_start_ns(1))
     axes[3].set_xlabel("time (ns)")
     figure.savefig(image_path, dpi=90)

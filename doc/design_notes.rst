@@ -267,10 +267,10 @@ Input leakage through the drivers
    At ff_hot each bp_driver's 8 um sg13_lv pull-down leaked 54 nA with a bottom plate at 1.0 V while the converter tracked, 0.59 uA a side. A stack of the 24 um sg13_lv switch over an 80 um / 0.45 um sg13_hv NMOS leaks 3.2 nA and has 113 ohm at ss_cold (105 ohm before). driver_tau_ns stayed at 0.687 ns at ss_cold. The gate drivers were widened for the 110 fF of switch gates. With the new drivers the centres of codes 12 and 1012 convert exactly at ff_hot at 40% duty, where they read 13 and 1011 with the old ones.
 
 Tail node parked at vdda
-   The tail's off switches pulled the tail node to vdda less a threshold, about 2.3 V, and on each release 8 uA had to slew it to about 0.9 V before the pair conducted. The off switches are replaced by one dump device from vdda whose gate is at vcm while run is low and at vss while it is high. The tail then parks 0.14 V (ss_cold) to 0.20 V (ff_hot) below its running level (operating points of the preamp with the tail dumped and running), so the pair conducts as soon as run rises. At 60% duty and ff_hot the gain at firing of the last two bits went from 1.4 to 2.1 to 8.9.
+   The tail's off switches pulled the tail node to vdda less a threshold, about 2.3 V, and on each release 8 uA had to slew it to about 0.9 V before the pair conducted. The off switches are replaced by one dump device from vdda whose gate is at vcm while run is low and at vss while it is high. The tail then parks 0.13 V (ss_cold) to 0.22 V (ff_hot) below its running level (operating points of the preamp with the tail dumped and running), so the pair conducts as soon as run rises. At 60% duty and ff_hot the gain at firing of the last two bits went from 1.4 to 2.1 to 8.9.
 
 One bias node for every consumer
-   nbias fed the tail, the latch limiter, the ramp sink and the keep-alive sinks through 100 kohm against 0.6 pF, and every switching drain kicked it. It sagged from 0.706 to 0.670 V over a conversion at ff_hot and 60% duty, and the settle timer's release crept from 15.5 to 21 ns. Each consumer now has a 2 uA diode leg of its own from a PMOS mirror, with its own cap_cmim to vss. The release comes 8.5 ns after each falling edge with a spread of 0.59 ns over the ten bits at ff_hot. The tail current moves by about 1% while the pair conducts. The 4% dip at each firing falls after the decision, while the tail turns off.
+   nbias fed the tail, the latch limiter, the ramp sink and the keep-alive sinks through 100 kohm against 0.6 pF, and every switching drain kicked it. It sagged from 0.706 to 0.670 V over a conversion at ff_hot and 60% duty, and the settle timer's release crept from 15.5 to 21 ns. Each consumer now has a 2 uA diode leg of its own from a PMOS mirror, with its own cap_cmim to vss. On the schematic core at ff_hot and 60% duty the release then came 8.5 ns after each falling edge, with a spread of 0.59 ns over the ten bits (7.9 ns at the MSB), and the tail current moved by about 1% while the pair conducted. A dip of about 4% at each firing falls after the decision, while the tail turns off.
 
 Tail current dip at release
    With a 0.94 pF decoupling cap on the tail's leg the probe current dipped by 2.1% at the instant of each release at ss_cold and 40% duty, where the tail node is switched from the dump to the pair. The tail's cap is now 1.8 pF.

@@ -478,8 +478,8 @@ C {lab_pin.sym} 620 550 0 1 {name=l295 lab=tail}
 C {lab_pin.sym} 620 520 0 1 {name=l296 lab=vss}
 T {4u/0.45u dump: the tail current flows here
 while run is low. With its gate at vcm the tail
-parks 0.1 to 0.2 V under its running level, so
-the pair conducts at once on release} 645 495 0 0 0.25 0.25 {}
+parks 0.13 to 0.22 V under its running level,
+so the pair conducts at once on release} 645 495 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 420 0 0 {name=MPKP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 450 0 1 {name=l297 lab=park_g}
 C {lab_pin.sym} 1080 420 0 0 {name=l298 lab=run}
@@ -575,8 +575,8 @@ C {lab_pin.sym} 20 930 0 1 {name=l349 lab=ramp}
 C {lab_pin.sym} -20 900 0 0 {name=l350 lab=pre_en}
 C {lab_pin.sym} 20 870 0 1 {name=l351 lab=vdda}
 C {lab_pin.sym} 20 900 0 1 {name=l352 lab=vdda}
-T {1u/0.45u, resets the ramp
-while pre_en is low or done high} 45 875 0 0 0.25 0.25 {}
+T {1u/0.45u, resets the ramp while pre_en
+is low, or while done and lat are high} 45 875 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 900 0 0 {name=MRP2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 930 0 1 {name=l353 lab=ramp}
 C {lab_pin.sym} 480 900 0 0 {name=l354 lab=done_b}

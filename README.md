@@ -114,7 +114,11 @@ The converter bench prints cpu_s_per_us, the mean analysis time of its decks div
 
 ![One conversion at tt](doc/plots/conversion_tt.png)
 
-The plot comes from the converter bench's own run at tt (`make plot`), for an input 0.25 LSB below the threshold of code 512, which converts to 511. The shaded spans mark where the pair integrates: each starts once the DAC has settled, about 15 ns after the falling edge at the MSB and 18 ns at the later bits on the extracted core, and ends when the latch has decided. The bottom panel shows the MSB decision: the residue settles within 0.1 LSB before the pair is released, and the preamplifier output grows from balance towards -5 mV by the time the latch fires.
+The plot comes from the converter bench's own run at tt (`make plot`), for an input 0.25 LSB below the threshold of code 512, which converts to 511. The shaded spans mark where the pair integrates. Each starts about 12.3 ns after the falling clock edge (11.9 ns at the MSB), once the DAC has settled, and ends when the latch has decided. The bottom panel shows the MSB decision: the residue settles within 0.1 LSB before the pair is released.
+
+![One conversion at 60% duty and ff_hot](doc/plots/conversion_duty60_ff_hot.png)
+
+The second plot is the shortest low phase that the datasheet allows: 60% duty at ff_hot, centre of code 594 (`make plot-duty`). The pair conducts for 22 ns before each firing (labelled in the second panel), and its outputs leave their rest level as soon as it is released. The late bits decide 0.5 to 5 mV residues with a gain at firing of about 7.
 
 ## A stopped clock
 
@@ -132,6 +136,7 @@ The project needs ngspice 45 with XSPICE and vlnggen, xschem, Verilator, Icarus 
 | `make test` | builds everything from source and runs the tests |
 | `make schematics` | writes the leaf schematics again from xschem/draw |
 | `make plot` | one conversion at tt drawn into doc/plots/conversion_tt.png |
+| `make plot-duty` | one conversion at 60% duty and ff_hot drawn into doc/plots/conversion_duty60_ff_hot.png |
 | `make thresholds` | inputs 0.25 LSB either side of the thresholds of codes 256 and 768, every corner (outside CI) |
 | `make plot-clock` | the clock_return run at tt drawn into doc/plots/clock_return_tt.png |
 | `make crossings` | each block's shortest bench at the crossings of benches/crossings.toml (outside CI), see doc/crossings.rst |
