@@ -29,11 +29,11 @@ Pins
    * - vcm
      - in
      - 1.5 V
-     - top-plate common mode; sinks about 2 uA (the bias block's cascode-gate replica)
+     - top-plate common mode and the gate level of the tail's dump device; sinks about 2 uA (the bias block's cascode-gate replica)
    * - ibias
      - in
      - 10 uA sunk
-     - bias of the preamplifier, latch tail, keep-alive sinks, cascodes and clk_watch
+     - bias of the preamplifier tail, settle timer, latch tail, keep-alive sinks, cascodes and clk_watch, each from its own leg
    * - clk
      - in
      - vdd
@@ -250,7 +250,7 @@ Area
 Timing
 ------
 
-A conversion takes 12 clocks (1 us at 12 MHz). The falling edge that registers bit 0 (f11) closes top_switch and input_tg, so the bottom plates track the input for 125 ns. The rising edge r1 opens top_switch, which is the sampling instant. input_tg opens at f1, and the drivers are enabled only after both its gates are off. Each bit's DAC step comes at a falling edge, the preamplifier is held at balance for 15 to 18 ns (tt, extracted core) while the DAC settles, then integrates until the latch fires at the next rising edge (r2 to r11). The decision is registered at the following falling edge, and dout and valid change at f11.
+A conversion takes 12 clocks (1 us at 12 MHz). The falling edge that registers bit 0 (f11) closes top_switch and input_tg, so the bottom plates track the input for 125 ns. The rising edge r1 opens top_switch, which is the sampling instant. input_tg opens at f1, and the drivers are enabled only after both its gates are off. Each bit's DAC step comes at a falling edge, the preamplifier is held at balance for about 12 ns (tt, extracted core, the same at every bit within 1 ns) while the DAC settles, then integrates until the latch fires at the next rising edge (r2 to r11). The low phase holds the settling and the integration, so at 60% duty the pair integrates for about 21 ns, and at 40% duty for about 38 ns. While the preamplifier is held, its tail current flows through a dump device whose gate is at vcm, so the tail node stays just below its running level and the pair conducts as soon as it is released. The decision is registered at the following falling edge, and dout and valid change at f11.
 
 In test mode (test_en high) test_sdi shifts into a 10-bit register on rising edges while test_shift is high. The register resets to 512. At f1 of every frame it is applied to the DAC, the latch fires once at r2, and test_cmp holds the decision from f2 until the next frame. top_switch closes at f2 and input_tg at f3, so the top plates are clamped before the bottom plates return to the input. test_cmp is 1 when vinp - vinn lies above the code's threshold T(D) = vref (2D - 1023)/1024.
 
@@ -270,7 +270,7 @@ What was and was not run
 - Noise is an estimate from .noise, since the devices are silent in a transient.
 - The npn13G2 units run at about 125 nA each, where Vbe is near 0.61 V at 27 C, below the model's stated range (0.65 to 0.96 V) though inside its measured Gummel range (0.3 to 1.04 V).
 - Self-heating is off (selft = 0) on every npn13G2, in the schematic and in the extraction, because at these currents the rise is far below 1 K and the model stalls with it on.
-- Only comparator_core is drawn. Its extraction has capacitance only, no wire resistance. The DAC, switches, shifters, bias and clk_watch are simulated from their schematics with estimated wire loads.
+- Only comparator_core is drawn. Its extraction has capacitance only, no wire resistance, and the 36 dummy npn13G2, whose terminals all sit on vss, are left out of the copy that the benches simulate. The DAC, switches, shifters, bias and clk_watch are simulated from their schematics with estimated wire loads.
 - sar_ctrl is co-simulated through d_cosim in the converter decks, so its own supply current is not in the power figure.
 - The OpenROAD flow's timing uses one typical RC extraction at both corners, and its GDS had no DRC or LVS beyond the flow's own checks.
 
@@ -280,6 +280,10 @@ Curves
 .. image:: plots/conversion_tt.png
 
 One conversion at tt, an input 0.25 LSB below the threshold of code 512 (`make plot`).
+
+.. image:: plots/conversion_duty60_ff_hot.png
+
+One conversion at ff_hot with the clock at 60% duty, the shortest low phase allowed, with the pair's conducting time labelled at each bit (`make plot-duty`).
 
 .. image:: plots/model_spectrum_tt.png
 

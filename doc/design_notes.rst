@@ -296,6 +296,12 @@ Ramp capacitor for the drawn wiring
 Dummy npn13G2 in the simulated extraction
    The 36 dummies of the npn array have all four terminals on vss, carry no current, and cost about a tenth of each converter deck's analysis time (143 s against 162 s for one conversion at tt). The build leaves them out of its copy of the extraction, as LVS does.
 
+Held latch latched at ss_cold
+   The clean-clone CI run of the first cut of these changes gave no noise figure at ss_cold: the noise bench's first operating point did not converge, and once it did (a 1 Pohm path from every node to ground), the held latch took a latched state, regp at 2.27 V and regn at 2.97 V with xp and xn equal, and the bench voided its figure as out of the integration phase. With lat high and the preamplifier off, the held copy's cross-coupled pair sits between devices in weak inversion with a loop gain above one at DC. A noiseless 10 Mohm tie between regp and regn of the held copy keeps them together (2.743 V both at the ss_cold operating point), and at the latch's bandwidth the nodes' capacitance is far below 10 Mohm. The 1 Pohm paths stay, since the first operating point still fails without them. With both, `signoff sim signoff/rolsar.toml noise` gives a figure at every corner (85.7, 64.3 and 123.0 uV at tt, ss_cold and ff_hot).
+
+Model's noise deck on the flat extraction
+   In the same CI run the model bench stopped at every corner: its copy of the noise bench renamed the main core's inner nets to the extraction's flat names but not the held copy's, so the held latch's loads hung on new nodes and the deck voided its figure. Every instance of comparator_core is now renamed alike, with a test.
+
 Core drawn again
 ----------------
 

@@ -75,7 +75,9 @@ SUPPLIES_AND_BIAS = [
 
 
 def flatten_core_probes(text, netlist):
-    return re.sub(r"\bxcore\.(x[a-z]+\.\w+)", lambda match: "xcore." + whole_deck.core_net(match[1], netlist), text)
+    """Inner nets of every comparator_core instance (xcore, the noise bench's xheld) as the netlist names them."""
+    return re.sub(r"\b(x\w+)\.(x(?:preamp|latch|shifter)\.\w+)",
+                  lambda match: f"{match[1]}.{whole_deck.core_net(match[2], netlist)}", text)
 
 
 def pwl(points):

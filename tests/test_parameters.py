@@ -265,3 +265,14 @@ def test_every_deck_of_the_model_is_written(tmp_path):
     for text in texts:
         assert "set num_threads=1" in text and "quit" in text and text.rstrip().endswith(".end")
         assert "/ 0.97" not in text
+
+
+def test_core_probes_follow_the_flat_extraction_in_every_instance():
+    # the extracted core is flat: xpreamp.run is xpreamp_run there, in the held copy too
+    flat = "X1 xpreamp_run xlatch_xp a b c npn\n"
+    text = "save xcore.xpreamp.run\nr1 vdda xheld.xlatch.xp 10k\nr2 a xbias.nref 1\n"
+    mapped = parameters.flatten_core_probes(text, flat)
+    assert "xcore.xpreamp_run" in mapped and "xheld.xlatch_xp" in mapped
+    assert "xbias.nref" in mapped and "xcore.xpreamp.run" not in mapped and "xheld.xlatch.xp" not in mapped
+    # the schematic core keeps its hierarchy
+    assert parameters.flatten_core_probes(text, "X1 run xp a b c npn\n") == text

@@ -106,7 +106,7 @@ sar_ctrl passes its self-checking bench (128758 checks over 458 conversions, 116
 
 ### Crossings and CPU
 
-Each block's shortest bench was also run once at five crossings that the corners leave out (slow and cold with fast passives, fast and hot with slow passives, fast and hot at the lowest supplies, 125 C with the slow HBT, and ss at -40 C with vdda 3.63 V), on the schematic core. Every row holds there, and doc/crossings.rst gives the figures and what was not run. Inputs 0.25 LSB either side of the thresholds of codes 256 and 768 also convert to their own codes at all three corners (`make thresholds`, on the netlists of commit d32f5f0).
+Each block's shortest bench was also run once at five crossings that the corners leave out (slow and cold with fast passives, fast and hot with slow passives, fast and hot at the lowest supplies, 125 C with the slow HBT, and ss at -40 C with vdda 3.63 V), on the first release's schematic core. Every row held there, and doc/crossings.rst gives the figures and what was not run. The crossings have not been run again on the present circuit (parked tail, bias legs, stacked driver pull-downs). Inputs 0.25 LSB either side of the thresholds of codes 256 and 768 also convert to their own codes at all three corners (`make thresholds`, on the netlists of commit d32f5f0).
 
 The converter bench prints cpu_s_per_us, the mean analysis time of its decks divided by the simulated time. One simulated microsecond of the whole converter costs about 39 CPU seconds when the decks have the cores nearly to themselves (`signoff sim signoff/rolsar.toml converter --corner tt,ss_cold,ff_hot` on commit 3c9fce4, before the core was drawn), and 135 to 141 s in the CI run, where three corners of twelve decks shared the eight cores with the other benches.
 
