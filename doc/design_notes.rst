@@ -302,6 +302,9 @@ Held latch latched at ss_cold
 Model's noise deck on the flat extraction
    In the same CI run the model bench stopped at every corner: its copy of the noise bench renamed the main core's inner nets to the extraction's flat names but not the held copy's, so the held latch's loads hung on new nodes and the deck voided its figure. Every instance of comparator_core is now renamed alike, with a test.
 
+Model codes with the noise turned off
+   The converter bench takes the model's codes for its eight inputs with the noise off, and so leaves the noise deck out and the comparator noise at zero. The model's check of its parameters took that zero as missing, and in the same CI run the converter bench stopped at every corner after all its decks had converted (every code-centred input exact at every corner). A zero noise is now valid, a negative one is not, with tests.
+
 Core drawn again
 ----------------
 

@@ -48,7 +48,8 @@ def _check(name, value, positive=True):
 
 
 def validate(params):
-    """Raise ValueError unless every parameter is there, finite and, except the offset and the leakage, positive."""
+    """Raise ValueError unless every parameter is there, finite and, except the offset, the leakage and a zero
+    comparator noise, positive."""
     if not isinstance(params, Parameters):
         raise ValueError(f"expected Parameters, got {type(params).__name__}")
     for field in fields(Parameters):
@@ -63,6 +64,11 @@ def validate(params):
                 raise ValueError(f"{field.name} must hold at least two values, got {value!r}")
             for index, item in enumerate(value):
                 _check(f"{field.name}[{index}]", item, positive=False)
+        elif field.name == "comparator_noise_v":
+            # zero is the noise turned off, for codes taken without noise
+            _check(field.name, value, positive=False)
+            if value < 0:
+                raise ValueError(f"{field.name} must not be negative: {value!r}")
         else:
             _check(field.name, value, positive=field.name != "comparator_offset_v")
     if len(params.leakage_levels_v) != len(params.leakage_a):

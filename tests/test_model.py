@@ -410,6 +410,8 @@ def test_sndr_of_a_known_sine_plus_noise():
     ("top_cap_p", float("inf")),
     ("top_cap_n", 0.0),
     ("comparator_noise_v", "90u"),
+    ("comparator_noise_v", -90e-6),
+    ("comparator_noise_v", float("nan")),
     ("comparator_offset_v", float("nan")),
     ("comparator_offset_v", None),
     ("driver_tau_s", -1e-9),
@@ -442,6 +444,14 @@ def test_top_cap_below_its_array_fails():
 
 def test_negative_offset_is_valid():
     equations.validate(replace(ideal(), comparator_offset_v=-2e-3))
+
+
+def test_noise_turned_off_is_valid():
+    # the converter bench takes the model's codes with the noise deck not run
+    params = replace(ideal(), comparator_noise_v=0.0)
+    equations.validate(params)
+    assert equations.convert_record([0.0], params, None, noise=False)[0] == equations.convert_record(
+        [0.0], ideal(), None, noise=False)[0]
 
 
 def test_leakage_into_the_pin_is_valid():

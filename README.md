@@ -80,13 +80,14 @@ At ff_hot the extracted core reads six of the ten code-centred inputs one code h
 
 ### The drawn core
 
-comparator_core is 130.8 x 178.2 um (signoff's comparator_core.area_um2 = 23305 um^2) and carries 830 fF of extracted wiring (comparator_core.wiring_fF). Its own configuration passes DRC in the kit's KLayout deck, LVS, extraction and its decision-time row, and the planted layout fault fails its LVS. The benches simulate signoff's extraction with selft=0 put back on the npn13G2 (see the design notes). The whole-converter decks no longer include netlist/comparator_core.spice, and in the converter run of `make plot` the netlist that signoff hands the decks holds the subcircuit headed "comparator_core, extracted by the project". From schematic to extracted, at tt, ss_cold and ff_hot:
+comparator_core is drawn again for the parked tail, the split bias ports and the layout review's repairs: shielded base lines, a substrate ring contacted to vss on every side, the latch's cross-coupled pairs with their drains shared alike and end dummies, and the output shield over its whole span. It is 25732.74 um^2 (signoff's comparator_core.area_um2) and carries 966.51 fF of extracted wiring (comparator_core.wiring_fF). Its own configuration passes DRC in the kit's KLayout deck, LVS, extraction and its decision-time row, and the planted layout fault fails its LVS. The benches simulate signoff's extraction with selft=0 put back on the npn13G2 and the 36 all-vss dummy npn13G2 left out (see the design notes). The coupling between each base and each collector in that extraction (`python3 layout/coupling.py build/layout/comparator_core.pex.spice --pair inp xpreamp_colp ...` after `make all`):
 
-| Figure | Schematic (CI of e577382) | Extracted |
+| Base | Collector colp | Collector coln |
 |---|---|---|
-| Noise, uV | 62.1 / 46.0 / 88.3 | 63.0 / 46.7 / 94.6 |
-| Offset sigma, mV | 0.83 / 0.61 / 1.16 | 0.65 / 0.48 / 0.93 |
-| Decision time, ns | 3.47 / 3.45 / 3.91 | 3.18 / 3.22 / 3.60 |
+| inp | 0.543 fF | 0.003 fF |
+| inn | 0.003 fF | 0.543 fF |
+
+The two collectors share 35.25 fF, and each base carries 131 fF of wiring in all, most of it to the shields. The schematic-to-extracted comparison of noise, offset and decision time was made for the first drawing and has not been run again on this one; the comparator figures in the table above are on the extracted core.
 
 ![The drawn comparator core](doc/plots/comparator_core.png)
 
