@@ -5,7 +5,7 @@ rolsar is a 10-bit, 1 MS/s differential SAR ADC hard macro on IHP SG13G2 for the
 
 Full scale is 2.0 V peak-to-peak differential around a 0.5 V input common mode, from a 1.0 V reference, so one LSB is 1.953 mV. The output code is offset binary, 511 at zero input, and an over-range input gives 0 or 1023.
 
-Each figure below names its source: the Python model, the schematic, or the extracted comparator core (the rest of the converter is simulated from its schematics). Unless another run is named, the figures come from one run of .ci/run on a clean clone of commit 3155d95, that is `make test` and `signoff run` on signoff/rolsar.toml and signoff/comparator_core.toml (1014 s on eight cores).
+Each figure below names its source: the Python model, the schematic, or the extracted comparator core (the rest of the converter is simulated from its schematics). Unless another run is named, the figures come from one run of .ci/run on a clean clone of commit 962c37f, that is `make test` and `signoff run` on signoff/rolsar.toml and signoff/comparator_core.toml (CI_WALL s on eight cores).
 
 Pins
 ----
@@ -105,49 +105,61 @@ Limits are the specification's, unless the row is marked as a project row. Typic
    * - Eight DC inputs, error from ideal
      - 1 LSB
      - 0
-     - 1 (ff_hot)
+     - 0
      - extracted core
      - converter
-   * - Inputs 0.25 LSB either side of the threshold of code 512 (project row)
+   * - Inputs 0.25 LSB either side of the thresholds of codes 512, 595 and 13 (project rows)
      - 0 wrong
      - 0
      - 0
      - extracted core
      - converter
-   * - Comparator input-referred noise, estimate from .noise
-     - 200 uV (stretch 100 uV)
-     - 63.0 uV
-     - 94.6 uV (ff_hot)
+   * - Centres of codes 12, 594 and 1012 at 40% and 60% duty (project row)
+     - 0 LSB
+     - 0
+     - 0
+     - extracted core
+     - converter
+   * - Gain at firing of the last two bits over the noise bench's gain (project row)
+     - at least 0.8
+     - 1.178
+     - 1.147 (ss_cold)
+     - extracted core
+     - converter
+   * - Comparator input-referred noise at the last bit's firing, estimate from .noise
+     - 200 uV (stretch 100 uV; project row 80 uV, unmet)
+     - 85.7 uV
+     - 123.0 uV (ff_hot)
      - extracted core
      - noise
-   * - Comparator offset sigma, 30 samples, untrimmed
+   * - Comparator offset sigma at the last bit's firing, 30 samples, untrimmed
      - 1.5 mV
-     - 0.65 mV
-     - 0.93 mV (ff_hot)
+     - 0.89 mV
+     - 1.23 mV (ff_hot)
      - extracted core
      - offset
    * - Decision time at 1 mV
      - 8 ns
-     - 3.18 ns
-     - 3.60 ns (ff_hot)
+     - 3.62 ns
+     - 3.95 ns (ff_hot)
      - extracted core
      - decide
    * - Largest npn13G2 Vce
      - 1.5 V
-     - 1.047 V
-     - 1.047 V (tt)
+     - 0.989 V
+     - 1.031 V (ss_cold)
      - extracted core
      - vce
    * - SNDR at -1 dBFS, worst of 10 mismatch draws
      - 58 dB (stretch 60 dB)
-     - 60.57 dB
-     - 60.55 dB (ff_hot)
+     - 60.51 dB
+     - 60.47 dB (ff_hot)
      - model
      - model
    * - Model against transistors, eight inputs
-     - 1 LSB
+     - 1 LSB (project row 0)
      - 0
-     - 1 (ff_hot)
+     - 0
      - model and extracted core
      - converter
    * - INL, DNL with the simulated weights (ramp, noise off)
@@ -159,13 +171,13 @@ Limits are the specification's, unless the row is marked as a project row. Typic
    * - INL, DNL of the worst mismatch draw
      -
      - 0.34, 0.31 LSB
-     - 0.34, 0.31 LSB (tt)
+     - 0.34, 0.31 LSB (ff_hot)
      - model
      - model
    * - Power from both supplies at 1 MS/s
-     - 1 mW
-     - 172.7 uW
-     - 220.7 uW (ff_hot)
+     - 1 mW (project row 300 uW at tt)
+     - 207.2 uW
+     - 262.6 uW (ff_hot)
      - extracted core
      - converter
    * - Test mode, correct decisions 2 LSB either side of four codes
@@ -182,14 +194,14 @@ Limits are the specification's, unless the row is marked as a project row. Typic
      - testmode
    * - Reverse Vbe in those frames (project row)
      - 1.5 V
-     - 1.336 V
-     - 1.403 V (ff_hot)
+     - 1.314 V
+     - 1.354 V (ff_hot)
      - extracted core
      - testmode
    * - Vce with the clock stopped 3 ms in either phase (project row)
      - 1.5 V
-     - 1.015 V
-     - 1.035 V (ss_cold)
+     - 1.001 V
+     - 1.034 V (ss_cold)
      - extracted core
      - clock_stop
    * - First conversion after a 1.5 us clock stop (project row)
@@ -200,26 +212,26 @@ Limits are the specification's, unless the row is marked as a project row. Typic
      - clock_return
    * - Current from vref / into an input with vdd absent (project rows)
      - 1 uA
-     - 0.00001 / 0.005 uA
-     - 0.015 / 0.60 uA (ff_hot)
+     - 0.00001 / 0.002 uA
+     - 0.015 / 0.048 uA (ff_hot)
      - extracted core
      - power_up
    * - Break before make, input_tg off to the first driver gate (project row)
      - 0.5 ns
-     - 1.06 ns
-     - 0.97 ns (ff_hot)
+     - 1.08 ns
+     - 0.98 ns (ff_hot)
      - schematic
      - converter, shifter
    * - clk_watch trip time (project rows)
      - 200 to 1000 ns
-     - 449 ns
-     - 438 to 451 ns
+     - 423 ns
+     - 410 to 431 ns
      - schematic
      - clk_watch
 
 The noise figure refers the preamplifier's settled output noise and the latch's input noise through the gain that the preamplifier reaches when the latch fires, since ngspice's devices are silent in a transient. The SNDR takes the bit weights, top-plate capacitance, comparator noise and offset, driver time constant, settling time and base current that short decks simulate at the same corner, and the kit's cap_cmim mismatch in ten seeded draws.
 
-At ff_hot on the extracted core, six of the ten code-centred inputs of the converter bench (codes 12, 150, 290, 430, 594 and the carry case 255) read one code high, while the model reads all eight main inputs exactly. Both rows are met at their limit. The design notes trace it to a top-plate residue that drifts by up to 0.9 mV over a conversion near negative full scale, about twice what the model's base-charge term gives, with the extracted array's 39 fF from each base line to the opposite collector as the likely second source.
+Every code-centred input of the converter bench converts to its own code at every corner, with the clock at 40%, 50% and 60% duty, and so does every input 0.25 LSB from the thresholds of codes 512, 595 and 13. The noise and offset are taken at the last firing of a conversion sequence at 40% and at 60% duty, the worse counting, where the preamplifier has integrated for the shortest time. The noise is over the project's 80 uV row at tt and ff_hot, and over the 100 uV stretch at ff_hot.
 
 Area
 ----
@@ -232,10 +244,10 @@ Area
      - Area
      - Source
    * - comparator_core (preamp, latch, down_shifter), drawn
-     - 23305 um^2 (130.8 x 178.2 um)
+     - 25733 um^2
      - signoff's comparator_core.area_um2
    * - Its wiring capacitance
-     - 830 fF
+     - 966.5 fF
      - signoff's comparator_core.wiring_fF
    * - sar_ctrl, placed and routed
      - 4269 um^2 of cells (308 cells), die 139.2 x 142.4 um
@@ -259,7 +271,7 @@ Tester procedure
 
 The tester recovers each bit weight and the comparator offset by forced-code search in test mode, with the input from a precise source. For each code it needs, it finds the input at which test_cmp turns from 0 to 1 by bisection, deciding each step by the majority of 31 frames. Since T(D) = o + sum w_i d_i - W/2, each weight is T(2^i) - T(0), and the offset is (T(511) + T(512))/2, where the weights of the two complementary codes cancel.
 
-- On the model, at each corner's simulated parameters, the procedure recovers all ten weights within 0.025 LSB and the offset within 0.02 mV of the model's own (model bench).
+- On the model, at each corner's simulated parameters, the procedure recovers all ten weights within 0.06 LSB and the offset within 0.01 mV of the model's own (model bench).
 - On transistors at tt, four codes were run as fixed ladders of inputs in 0.25 LSB steps (`make tester`, which runs `signoff sim tester/transistors.toml tester_thresholds --corner tt`; outside CI, about 400 s of analysis a code). The thresholds were -499.27, -1.22, 0.73 and 500.73 mV for codes 256, 511, 512 and 768. The MSB weight comes out as 512 LSB, the bit-8 weight as 256 LSB, the mid-scale step as 1 LSB and the offset as -0.24 mV, each to the ladder's resolution of 0.25 LSB.
 
 What was and was not run
