@@ -5,7 +5,7 @@ rolsar is a 10-bit, 1 MS/s differential SAR ADC hard macro on IHP SG13G2 for the
 
 Full scale is 2.0 V peak-to-peak differential around a 0.5 V input common mode, from a 1.0 V reference, so one LSB is 1.953 mV. The output code is offset binary, 511 at zero input, and an over-range input gives 0 or 1023.
 
-Each figure below names its source: the Python model, the schematic, or the extracted comparator core (the rest of the converter is simulated from its schematics). Unless another run is named, the figures come from one run of .ci/run on a clean clone of commit 962c37f, that is `make test` and `signoff run` on signoff/rolsar.toml and signoff/comparator_core.toml (CI_WALL s on eight cores).
+Each figure below names its source: the Python model, the schematic, or the extracted comparator core (the rest of the converter is simulated from its schematics). Unless another run is named, the figures come from one run of .ci/run on a clean clone of commit 768544f, that is `make test` and `signoff run` on signoff/rolsar.toml and signoff/comparator_core.toml (2243 s on eight cores).
 
 Pins
 ----

@@ -297,13 +297,13 @@ Dummy npn13G2 in the simulated extraction
    The 36 dummies of the npn array have all four terminals on vss, carry no current, and cost about a tenth of each converter deck's analysis time (143 s against 162 s for one conversion at tt). The build leaves them out of its copy of the extraction, as LVS does.
 
 Held latch latched at ss_cold
-   The clean-clone CI run of the first cut of these changes gave no noise figure at ss_cold: the noise bench's first operating point did not converge, and once it did (a 1 Pohm path from every node to ground), the held latch took a latched state, regp at 2.27 V and regn at 2.97 V with xp and xn equal, and the bench voided its figure as out of the integration phase. With lat high and the preamplifier off, the held copy's cross-coupled pair sits between devices in weak inversion with a loop gain above one at DC. A noiseless 10 Mohm tie between regp and regn of the held copy keeps them together (2.743 V both at the ss_cold operating point), and at the latch's bandwidth the nodes' capacitance is far below 10 Mohm. The 1 Pohm paths stay, since the first operating point still fails without them. With both, `signoff sim signoff/rolsar.toml noise` gives a figure at every corner (85.7, 64.3 and 123.0 uV at tt, ss_cold and ff_hot).
+   The clean-clone CI run of commit 54c1f45 gave no noise figure at ss_cold: the noise bench's first operating point did not converge, and once it did (a 1 Pohm path from every node to ground), the held latch took a latched state, regp at 2.27 V and regn at 2.97 V with xp and xn equal, and the bench voided its figure as out of the integration phase. With lat high and the preamplifier off, the held copy's cross-coupled pair sits between devices in weak inversion with a loop gain above one at DC. A noiseless 10 Mohm tie between regp and regn of the held copy keeps them together (2.743 V both at the ss_cold operating point), and at the latch's bandwidth the nodes' capacitance is far below 10 Mohm. The 1 Pohm paths stay, since the first operating point still fails without them. With both, `signoff sim signoff/rolsar.toml noise` gives a figure at every corner (85.7, 64.3 and 123.0 uV at tt, ss_cold and ff_hot).
 
 Model's noise deck on the flat extraction
    In the same CI run the model bench stopped at every corner: its copy of the noise bench renamed the main core's inner nets to the extraction's flat names but not the held copy's, so the held latch's loads hung on new nodes and the deck voided its figure. Every instance of comparator_core is now renamed alike, with a test.
 
 Model codes with the noise turned off
-   The converter bench takes the model's codes for its eight inputs with the noise off, and so leaves the noise deck out and the comparator noise at zero. The model's check of its parameters took that zero as missing, and in the same CI run the converter bench stopped at every corner after all its decks had converted (every code-centred input exact at every corner). A zero noise is now valid, a negative one is not, with tests.
+   The converter bench takes the model's codes for its eight inputs with the noise off, and so leaves the noise deck out and the comparator noise at zero. The model's check of its parameters took that zero as missing, and in a clean-clone CI run of commit 51a9437 (stopped once the converter decks had finished) the converter bench stopped at every corner after all its decks had converted (every code-centred input exact at every corner). A zero noise is now valid, a negative one is not, with tests.
 
 A floating node in the leakage sweep
    In the clean-clone CI run of commit 962c37f the planted fault that halves bit 8 was not caught, because the model bench stopped at ff_hot on the faulty copy: two points of its input-leakage sweep read 1.5 uA where their neighbours leak 6 nA, and the check that the pin behind the 1 kohm source moves by R_s I_leak refused them. Inside each disabled bp_driver the node between the stacked pull-down switches floats, and the DC sweep's gmin and source stepping failed at those points. A 1e13 ohm path from every node to ground (`.option rshunt` in the leakage deck) holds it: the faulty copy's sweep is then smooth (largest current 40 nA, at 0 V), and the present circuit's sweeps at the three corners give the same currents as before (tt: -0.320 nA at 0 V, 0.140 nA at 1.0 V).
