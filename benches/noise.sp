@@ -33,8 +33,8 @@ rheld_xn vdda xheld.xlatch.xn 10k noisy=0
 * In the integration phase regp and regn have not yet split. Held at DC, the
 * cross-coupled pair has a loop gain above one, and at ss_cold the operating
 * point lands in a latched state (regp 2.27 V, regn 2.97 V). A noiseless
-* 10 Mohm tie keeps them together; at the latch's bandwidth the nodes' own
-* capacitance is far below 10 Mohm, so the noise does not see it.
+* 10 Mohm tie keeps them together; at the latch's bandwidth the impedance of
+* the nodes' own capacitance is far below 10 Mohm, so the noise does not see it.
 rheld_tie xheld.xlatch.regp xheld.xlatch.regn 10meg noisy=0
 
 * Those nodes sit between devices in weak inversion, and at ss_cold the first

@@ -306,7 +306,7 @@ Model codes with the noise turned off
    The converter bench takes the model's codes for its eight inputs with the noise off, and so leaves the noise deck out and the comparator noise at zero. The model's check of its parameters took that zero as missing, and in a clean-clone CI run of commit 51a9437 (stopped once the converter decks had finished) the converter bench stopped at every corner after all its decks had converted (every code-centred input exact at every corner). A zero noise is now valid, a negative one is not, with tests.
 
 A floating node in the leakage sweep
-   In the clean-clone CI run of commit 962c37f the planted fault that halves bit 8 was not caught, because the model bench stopped at ff_hot on the faulty copy: two points of its input-leakage sweep read 1.5 uA where their neighbours leak 6 nA, and the check that the pin behind the 1 kohm source moves by R_s I_leak refused them. Inside each disabled bp_driver the node between the stacked pull-down switches floats, and the DC sweep's gmin and source stepping failed at those points. A 1e13 ohm path from every node to ground (`.option rshunt` in the leakage deck) holds it: the faulty copy's sweep is then smooth (largest current 40 nA, at 0 V), and the present circuit's sweeps at the three corners give the same currents as before (tt: -0.320 nA at 0 V, 0.140 nA at 1.0 V).
+   In the clean-clone CI run of commit 962c37f the planted fault that halves bit 8 was not caught, because the model bench stopped at ff_hot on the faulty copy: two points of its input-leakage sweep read 1.5 uA where their neighbours leak 6 nA, and the check that the pin behind the 1 kohm source moves by R_s I_leak refused them. The DC sweep's gmin and source stepping failed at those points. Nodes that only leakage defines, such as the one between each disabled bp_driver's stacked pull-down switches, are the likely cause; which node it was was not isolated. A 1e13 ohm path from every node to ground (`.option rshunt` in the leakage deck) holds them: the faulty copy's sweep is then smooth (largest current 40 nA, at 0 V), and the present circuit's sweeps at the three corners give the same currents as before (tt: -0.320 nA at 0 V, 0.140 nA at 1.0 V).
 
 Core drawn again
 ----------------
