@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -140,23 +139,9 @@ def release_spread_ns(folder, name):
 
 
 def noise_deck():
-    """The noise bench's own deck, run here for the gain that it refers its noise through.
-
-    Its netlist include gives way to the corner's cells, and an include of a file beside the bench is kept.
-    """
-    body = []
-    for line in (wd.ROOT / "benches/noise.sp").read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".include":
-            if "netlist/" not in words[1]:
-                body.append(f'.include "{wd.ROOT / "benches" / words[1].strip(chr(34))}"')
-            continue
-        body.append(line.replace("$ROOT", str(wd.ROOT)))
-    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace")
-    body = [re.sub(r"\b(x\w+)\.(x(?:preamp|latch|shifter)\.\w+)",
-                   lambda match: f"{match[1]}.{wd.core_net(match[2], text)}", line) for line in body]
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    return "\n".join([body[0], f'.include "{header}"', f'.include "{netlist}"', f'.include "{wd.STDCELLS}"', *body[1:]]) + "\n"
+    """The noise bench's own deck, as the model runs it: the corner's supplies and cells, and the core's inner
+    nets named as the corner's netlist names them. It is run here for the gain that it refers its noise through."""
+    return parameters.bench_deck(wd.ROOT / "benches" / "noise.sp", os.environ)
 
 
 def main():

@@ -308,6 +308,9 @@ Model codes with the noise turned off
 A floating node in the leakage sweep
    In the clean-clone CI run of commit 962c37f the planted fault that halves bit 8 was not caught, because the model bench stopped at ff_hot on the faulty copy: two points of its input-leakage sweep read 1.5 uA where their neighbours leak 6 nA, and the check that the pin behind the 1 kohm source moves by R_s I_leak refused them. The DC sweep's gmin and source stepping failed at those points. Nodes that only leakage defines, such as the one between each disabled bp_driver's stacked pull-down switches, are the likely cause; which node it was was not isolated. A 1e13 ohm path from every node to ground (`.option rshunt` in the leakage deck) holds them: the faulty copy's sweep is then smooth (largest current 40 nA, at 0 V), and the present circuit's sweeps at the three corners give the same currents as before (tt: -0.320 nA at 0 V, 0.140 nA at 1.0 V).
 
+Noise bench's gain at nominal supplies in the converter
+   The converter bench ran its own copy of the noise bench's deck for the gain that last_bit_gain compares against, written out by a second copy of the model's deck writer. That copy kept the bench's own ``.param vdda=3.3 vdd=1.2``, which came after the corner's header and so replaced its supplies: in the CI run of commit 768544f it gave 10.193 at ss_cold and 5.430 at ff_hot, where the noise bench gives 10.148 and 5.369 (tt agreed, 7.597). The converter now writes the deck with the model's writer, which leaves the bench's supplies out, and its ss_cold deck gives the noise bench's 10.148 and 64.29 uV. The row compares the same gain as the noise bench, and its ratios at those two corners rise a little.
+
 Core drawn again
 ----------------
 
