@@ -5,7 +5,7 @@ rolsar is a 10-bit, 1 MS/s differential SAR ADC hard macro on IHP SG13G2 for the
 
 Full scale is 2.0 V peak-to-peak differential around a 0.5 V input common mode, from a 1.0 V reference, so one LSB is 1.953 mV. The output code is offset binary, 511 at zero input, and an over-range input gives 0 or 1023.
 
-Each figure below names its source: the Python model, the schematic, or the extracted comparator core (the rest of the converter is simulated from its schematics). Unless another run is named, the figures come from one run of .ci/run on a clean clone of commit 768544f, that is `make test` and `signoff run` on signoff/rolsar.toml and signoff/comparator_core.toml (2243 s on eight cores).
+Each figure below names its source: the Python model, the schematic, or the extracted comparator core (the rest of the converter is simulated from its schematics). Unless another run is named, the figures come from one run of .ci/run on a clean clone of commit af2e2dc, that is `make test` and `signoff run` on signoff/rolsar.toml and signoff/comparator_core.toml (2776 s on eight cores).
 
 Pins
 ----
@@ -123,7 +123,7 @@ Limits are the specification's, unless the row is marked as a project row. Typic
    * - Gain at firing of the last two bits over the noise bench's gain (project row)
      - at least 0.8
      - 1.178
-     - 1.147 (ss_cold)
+     - 1.152 (ss_cold)
      - extracted core
      - converter
    * - Comparator input-referred noise at the last bit's firing, estimate from .noise

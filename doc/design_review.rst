@@ -156,7 +156,7 @@ The first cut was read as a designer reads it: leaf netlists, the levels above t
 Review of the first release
 ---------------------------
 
-The first release was read with a clean-clone CI run, the leaf netlists, the benches, the layout scripts with the extracted core, the model and the datasheet. The converter decks were run again with the clock's high time at 40% and 60% of the period, which the datasheet allows. The cases below were closed in the next round of work. E3 to E5 and A2 to A4 belong to the power order, the reset release and the records, and are not in this table yet. The rows named under 'Covered by' ran in the clean-clone CI run of commit 768544f, whose figures are in the README's results table: every one of them is met there but noise_margin, which is on the pending list with its figures.
+The first release was read with a clean-clone CI run, the leaf netlists, the benches, the layout scripts with the extracted core, the model and the datasheet. The converter decks were run again with the clock's high time at 40% and 60% of the period, which the datasheet allows. The cases below were closed in the next round of work. E3 to E5 and A2 to A4 belong to the power order, the reset release and the records, and are not in this table yet. The rows named under 'Covered by' ran in the clean-clone CI run of commit af2e2dc, whose figures are in the README's results table: every one of them is met there but noise_margin, which is on the pending list with its figures.
 
 .. list-table::
    :header-rows: 1

@@ -38,7 +38,7 @@ Leaf cells are xschem schematics in xschem/, each device with a note on its size
 
 ## Results
 
-Each figure names its source: the Python model, the schematic, or the drawn and extracted comparator core (comparator_core is drawn in Magic; the rest of the converter is simulated from its schematics). Unless another run is named, the figures come from one run of .ci/run on a clean clone of commit 768544f, with HOME empty: `signoff run` ended SIGNOFF PASS on signoff/comparator_core.toml and SIGNOFF OPEN on signoff/rolsar.toml, where the one failing row, noise_margin, is on the pending list. Its spec check took 1897 s, and the whole run 2243 s on eight cores. Its tables are build/signoff/*/spec/table.md. doc/datasheet.rst carries the same figures with their operating conditions.
+Each figure names its source: the Python model, the schematic, or the drawn and extracted comparator core (comparator_core is drawn in Magic; the rest of the converter is simulated from its schematics). Unless another run is named, the figures come from one run of .ci/run on a clean clone of commit af2e2dc, with HOME empty: `signoff run` ended SIGNOFF PASS on signoff/comparator_core.toml and SIGNOFF OPEN on signoff/rolsar.toml, where the one failing row, noise_margin, is on the pending list. Its spec check took 2415 s, and the whole run 2776 s on eight cores. Its tables are build/signoff/*/spec/table.md. doc/datasheet.rst carries the same figures with their operating conditions.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -47,7 +47,7 @@ Each figure names its source: the Python model, the schematic, or the drawn and 
 | Inputs 0.25 LSB either side of the threshold of code 512, wrong codes (project row) | 0 | 0 | 0 | 0 | extracted | converter |
 | Inputs 0.25 LSB either side of the thresholds of codes 595 and 13, wrong codes (project row) | 0 | 0 | 0 | 0 | extracted | converter |
 | Centres of codes 12, 594 and 1012 at 40% and at 60% duty, worst error (project row) | 0 LSB | 0 | 0 | 0 | extracted | converter |
-| Gain at firing of the last two bits at 40, 50 and 60% duty, least, over the noise bench's gain (project row) | at least 0.8 | 8.95 / 7.60 = 1.178 | 11.70 / 10.19 = 1.147 | 6.42 / 5.43 = 1.181 | extracted | converter |
+| Gain at firing of the last two bits at 40, 50 and 60% duty, least, over the noise bench's gain (project row) | at least 0.8 | 8.95 / 7.60 = 1.178 | 11.70 / 10.15 = 1.152 | 6.42 / 5.37 = 1.195 | extracted | converter |
 | Largest change of the tail current while the pair conducts, one conversion at 40, 50 and 60% duty (project row) | 2% | 0.71 | 0.81 | 0.65 | extracted | converter |
 | Spread of the settle timer's release over the ten bits (project row) | 1 ns | 0.51 | 0.43 | 0.59 | extracted | converter |
 | Power from both supplies at 1 MS/s (spec 1000 uW; project row 300 uW at tt) | 1000 uW, 300 uW | 207.2 | 164.5 | 262.6 | extracted | converter |
@@ -79,7 +79,7 @@ Each figure names its source: the Python model, the schematic, or the drawn and 
 | Logic bench failures | 0 | 0 | | | RTL | logic |
 | Outputs unknown after reset (Icarus) | 0 | 0 | | | RTL | reset |
 | Flow: route violations / worst setup / worst hold slack, slow and fast corners, 5% derate | 0 / at least 0 / at least 0 ns | 0 / 15.44 / 0.15 | | | OpenROAD | flow |
-| CI wall time on a clean clone, eight cores (project target) **unmet, pending** | 1800 s | 2243 s | | | | .ci/run |
+| CI wall time on a clean clone, eight cores (project target) **unmet, pending** | 1800 s | 2776 s | | | | .ci/run |
 
 Rows judged at tt alone (power_margin, clock_return, and the logic and flow rows) print their other corners' figures in the same run where a bench makes them. The converter bench runs 22 decks a corner: the eight code centres, the two carry cases, inputs 0.25 LSB either side of the thresholds of codes 512, 595 and 13 at 50% duty, and the centres of codes 12, 594 and 1012 at 40% and at 60% duty. Every one of them converted to its own code at every corner in this run. The gain at firing is the preamplifier's output difference over its input at the instant the latch fires, printed for every bit of the code-594 conversions; the last two bits' least is set against the gain through which the noise bench refers its noise, taken by the converter bench from the noise bench's own deck.
 
@@ -116,7 +116,7 @@ sar_ctrl passes its self-checking bench (128758 checks over 458 conversions, 116
 
 Each block's shortest bench was also run once at five crossings that the corners leave out (slow and cold with fast passives, fast and hot with slow passives, fast and hot at the lowest supplies, 125 C with the slow HBT, and ss at -40 C with vdda 3.63 V), on the first release's schematic core. Every row held there, and doc/crossings.rst gives the figures and what was not run. The crossings have not been run again on the present circuit (parked tail, bias legs, stacked driver pull-downs). Inputs 0.25 LSB either side of the thresholds of codes 256 and 768 also convert to their own codes at all three corners (`make thresholds`, on the netlists of commit d32f5f0).
 
-The converter bench prints cpu_s_per_us, the mean analysis time of its decks divided by the simulated time. One simulated microsecond of the whole converter costs about 39 CPU seconds when the decks have the cores nearly to themselves (`signoff sim signoff/rolsar.toml converter --corner tt,ss_cold,ff_hot` on commit 3c9fce4, before the core was drawn), and 125 to 132 s in the CI run above, where three corners of 22 decks (two at a time for each corner) shared the eight cores with the other benches; eleven ngspice processes were running at once when counted during the converter decks of an earlier clean-clone run of the same decks (commit 51a9437). The project's target of 30 minutes for the whole CI run is not met (2243 s), and it stays on the pending list: the converter's 66 conversion decks alone take about 140 CPU-minutes of analysis, more than half of what eight cores give in 30 minutes.
+The converter bench prints cpu_s_per_us, the mean analysis time of its decks divided by the simulated time. One simulated microsecond of the whole converter costs about 39 CPU seconds when the decks have the cores nearly to themselves (`signoff sim signoff/rolsar.toml converter --corner tt,ss_cold,ff_hot` on commit 3c9fce4, before the core was drawn), and 169 to 175 s in the CI run above, where three corners of 22 decks (two at a time for each corner) shared the eight cores with the other benches; eleven ngspice processes were running at once when counted during the converter decks of an earlier clean-clone run of the same decks (commit 51a9437). The project's target of 30 minutes for the whole CI run is not met (2776 s), and it stays on the pending list: the converter's 66 conversion decks alone take about 140 CPU-minutes of analysis, more than half of what eight cores give in 30 minutes.
 
 ## One conversion
 
