@@ -11,7 +11,6 @@ module sar_ctrl_tb;
   localparam real DECIDE_NS  = 4.0;         // lat rising to one output falling
   localparam real RELEASE_NS = 1.0;         // lat falling to both outputs high
   localparam real CHECK_NS   = 10.0;        // clock edge to the output check
-  localparam int  IDLE       = 15;
   localparam int  RANDOM_INPUTS = 400;
   localparam int  RANDOM_TESTS  = 40;
   localparam int  SHOWN_FAILURES = 30;
@@ -34,6 +33,8 @@ module sar_ctrl_tb;
   int conversions = 0;
   int test_decisions = 0;
   int clock_parks = 0;
+  int releases = 0;
+  int whole_frames = 0;
   logic checking = 1'b0;
   int seed = 1729;
 
@@ -108,7 +109,11 @@ module sar_ctrl_tb;
   end
 
   // REFERENCE SEQUENCE
-  int         ref_step = IDLE;
+  // Each reset is released through two rising edges, and the second of them
+  // stands for r0. ref_res_edges and ref_seq_edges count those edges.
+  int         ref_step = 0;
+  int         ref_res_edges = 0;
+  int         ref_seq_edges = 0;
   logic       ref_test_frame = 1'b0;
   logic [9:0] ref_test_code = 10'd512;
   int         ref_code = 0;
@@ -124,7 +129,8 @@ module sar_ctrl_tb;
   logic [9:0] exp_dout = '0;
 
   always @(negedge rst_n or posedge clk_lost) begin
-    ref_step       = IDLE;
+    ref_step       = 0;
+    ref_seq_edges  = 0;
     ref_test_frame = 1'b0;
     exp_smp_top    = 1'b1;
     exp_smp_in     = 1'b1;
@@ -133,6 +139,7 @@ module sar_ctrl_tb;
     exp_valid      = 1'b0;
     exp_dac        = '0;
     if (!rst_n) begin
+      ref_res_edges = 0;
       ref_test_code = 10'd512;
       exp_dout      = '0;
       exp_test_cmp  = 1'b0;
@@ -140,10 +147,10 @@ module sar_ctrl_tb;
   end
 
   always @(posedge clk) begin
-    if (rst_n && test_shift)
+    if (ref_res_edges == 2 && test_shift)
       ref_test_code = {ref_test_code[8:0], test_sdi};
 
-    if (rst_n && !clk_lost) begin
+    if (ref_seq_edges == 2) begin
       ref_step = (ref_step >= 11) ? 0 : ref_step + 1;
       if (ref_step == 1) begin
         exp_smp_top = 1'b0;
@@ -153,10 +160,15 @@ module sar_ctrl_tb;
       if (ref_step >= 2 && (!ref_test_frame || ref_step == 2))
         exp_lat = 1'b1;
     end
+
+    if (rst_n && ref_res_edges < 2)
+      ref_res_edges++;
+    if (rst_n && !clk_lost && ref_seq_edges < 2)
+      ref_seq_edges++;
   end
 
   always @(negedge clk) begin
-    if (rst_n && !clk_lost) begin
+    if (ref_seq_edges == 2) begin
       exp_lat   = 1'b0;
       exp_valid = 1'b0;
 
@@ -234,8 +246,8 @@ module sar_ctrl_tb;
       end
       if (!clk && ref_step == 2 && ref_test_frame)
         test_decisions++;
-      last_dout = dout;
     end
+    last_dout = dout;
   end
 
   always @(clk_lost) begin
@@ -277,6 +289,56 @@ module sar_ctrl_tb;
       check_bit("smp_top while lat rises", smp_top, 1'b0);
       check_bit("smp_in while lat rises", smp_in, 1'b0);
       check_bit("pre_en while lat rises", pre_en, 1'b1);
+    end
+  end
+
+  // WHOLE FRAMES
+  // Apart from the reference, a conversion frame opens as smp_top falls at
+  // r1. valid must end it 10.5 periods later, after ten latch pulses, with
+  // the code of the held input. A reset or a test frame's clamp closes it.
+  logic    frame_open = 1'b0;
+  realtime frame_start = 0;
+  int      frame_fires = 0;
+
+  always @(negedge smp_top) begin
+    frame_open  = 1'b1;
+    frame_start = $realtime;
+    frame_fires = 0;
+  end
+
+  always @(posedge lat)
+    frame_fires++;
+
+  always @(negedge rst_n or posedge clk_lost)
+    frame_open = 1'b0;
+
+  // smp_top rises with valid at f11, so the frame closes a little later.
+  always @(posedge smp_top) begin
+    #0.5;
+    frame_open = 1'b0;
+  end
+
+  always @(posedge valid) begin : judge_frame
+    logic    whole;
+    realtime length;
+    int      fires;
+    whole  = frame_open;
+    length = $realtime - frame_start;
+    fires  = frame_fires;
+    #1;
+    if (checking) begin
+      checks++;
+      if (!whole) begin
+        fail("valid without a frame since the last reset", 0, 1);
+      end else begin
+        if (length < 10.5 * PERIOD_NS - 0.01 || length > 10.5 * PERIOD_NS + 0.01)
+          fail("frame length from r1 to valid in ps", int'(1000.0 * length), int'(10500.0 * PERIOD_NS));
+        if (fires != 10)
+          fail("latch pulses in the frame", fires, 10);
+        if (dout !== ideal_code(held))
+          fail("dout of the frame against the held input", dout, ideal_code(held));
+        whole_frames++;
+      end
     end
   end
 
@@ -351,7 +413,47 @@ module sar_ctrl_tb;
     clock_parks++;
   endtask
 
+  // Resets the converter mid-conversion by rst_n, or parks the clock and
+  // raises clk_lost, then releases the reset at offset_ns from a rising edge.
+  // The frame that follows converts v.
+  task automatic release_near_edge(input logic lost, input real offset_ns, input real v);
+    wait_edge(6, 1'b1);
+    if (lost) begin
+      park = 1'b1;
+      #300;
+      clk_lost = 1'b1;
+      #400;
+      park = 1'b0;
+    end else begin
+      rst_n = 1'b0;
+      #200;
+    end
+
+    @(negedge clk);
+    @(negedge clk);
+    #(HALF_NS + offset_ns);
+    if (lost)
+      clk_lost = 1'b0;
+    else
+      rst_n = 1'b1;
+    releases++;
+    convert(v);
+  endtask
+
   // SEQUENCE
+  function automatic real release_offset_ns(input int index);
+    case (index)
+      0: return -1.0;
+      1: return -0.1;
+      2: return -0.005;
+      3: return -0.001;
+      4: return 0.001;
+      5: return 0.005;
+      6: return 0.1;
+      default: return 1.0;
+    endcase
+  endfunction
+
   function automatic int dc_code(input int index);
     case (index)
       0: return 12;
@@ -467,12 +569,23 @@ module sar_ctrl_tb;
     convert(centre(874));
     finish_frame;
 
+    // rst_n and clk_lost released near a rising edge
+    for (int i = 0; i < 8; i++) begin
+      release_near_edge(1'b0, release_offset_ns(i), centre(40 + 120 * i));
+      release_near_edge(1'b1, release_offset_ns(i), centre(980 - 120 * i));
+    end
+    finish_frame;
+
     // results
     if (conversions == 0 || test_decisions == 0)
       fail("conversions and test decisions seen", conversions * test_decisions, 1);
+    if (whole_frames < conversions)
+      fail("whole frames against conversions", whole_frames, conversions);
     $display("conversions = %0d", conversions);
     $display("test_decisions = %0d", test_decisions);
     $display("clock_parks = %0d", clock_parks);
+    $display("releases = %0d", releases);
+    $display("whole_frames = %0d", whole_frames);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;

@@ -20,7 +20,6 @@ module sar_ctrl (
 );
 
   localparam logic [3:0] LAST = 4'd11;
-  localparam logic [3:0] IDLE = 4'd15;
   localparam logic [9:0] MID  = 10'b1000000000;
 
   logic [3:0] step;        // k after rising edge r_k
@@ -45,14 +44,40 @@ module sar_ctrl (
 
   // clk_lost resets the sequencer alone, so a parked clock keeps dout, the
   // test register and test_cmp. Its reset state is tracking.
-  logic seq_rst_n;
-  assign seq_rst_n = rst_n & ~clk_lost;
+  logic seq_rst_in_n;
+  assign seq_rst_in_n = rst_n & ~clk_lost;
+
+  // RESET SYNCHRONISERS
+  // Both resets are asserted at once and released two rising edges later, so
+  // no flop sees a release inside its recovery or removal window.
+  logic [1:0] rst_sync;
+  logic [1:0] seq_sync;
+  logic       res_rst_n;   // results and test register
+  logic       seq_rst_n;   // sequencer
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      rst_sync <= '0;
+    else
+      rst_sync <= {rst_sync[0], 1'b1};
+  end
+
+  always_ff @(posedge clk or negedge seq_rst_in_n) begin
+    if (!seq_rst_in_n)
+      seq_sync <= '0;
+    else
+      seq_sync <= {seq_sync[0], 1'b1};
+  end
+
+  assign res_rst_n = rst_sync[1];
+  assign seq_rst_n = seq_sync[1];
 
   // RISING EDGES
-  // Reset leaves the counter idle, so the first rising edge after reset is r0.
+  // Reset leaves the counter at step 0. The rising edge that releases it
+  // stands for r0, so the next one is r1.
   always_ff @(posedge clk or negedge seq_rst_n) begin
     if (!seq_rst_n) begin
-      step      <= IDLE;
+      step      <= 4'd0;
       sampled   <= 1'b0;
       fire_rise <= 1'b0;
     end else begin
@@ -64,8 +89,8 @@ module sar_ctrl (
     end
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
+  always_ff @(posedge clk or negedge res_rst_n) begin
+    if (!res_rst_n)
       test_code <= MID;
     else if (test_shift)
       test_code <= {test_code[8:0], test_sdi};
@@ -114,8 +139,8 @@ module sar_ctrl (
   // RESULTS
   // While clk_lost holds the sequencer idle neither condition is true, so
   // these keep their values.
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(negedge clk or negedge res_rst_n) begin
+    if (!res_rst_n) begin
       dout     <= '0;
       test_cmp <= 1'b0;
     end else if (test_frame && step == 4'd2) begin
