@@ -18,12 +18,14 @@ def rising_edge_ns(index):
 
 
 def frame_edge_ns(frame, edge):
-    """Rising edge r<edge> of a frame; rst_n is released a quarter period after rising edge 0, so frame 0 starts at edge 1."""
-    return rising_edge_ns(1 + 12 * frame + edge)
+    """Rising edge r<edge> of a frame. clk_lost is high at the operating point and falls just after rising edge 0, so the
+    sequencer's synchroniser lets it go at edge 2, which stands for r0 of frame 0."""
+    return rising_edge_ns(2 + 12 * frame + edge)
 
 
 def reset_release_ns():
-    return rising_edge_ns(0) + PERIOD_NS / 4
+    """Before rising edge 0, so the results and the test register leave reset at edge 1."""
+    return rising_edge_ns(0) / 2
 
 
 def frame_start_ns(frame):
@@ -41,7 +43,7 @@ def core_net(path, text=None):
 
 def edge_index(frame, edge, falling=False):
     """Half-period count of r<edge> (or f<edge>) of a frame from the first rising clock edge."""
-    return 2 * (1 + 12 * frame + edge) + int(falling)
+    return 2 * (2 + 12 * frame + edge) + int(falling)
 
 
 def paused_clock(after_edge, pause_ns, end_ns):
