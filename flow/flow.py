@@ -13,6 +13,7 @@ ROOT = FLOW.parent
 LIB = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
 CORNERS = {"slow": "slow_1p08V_125C", "fast": "fast_1p32V_m40C"}
 THREADS = os.environ.get("FLOW_THREADS", "2")
+CHECKS = ["setup", "hold", "recovery", "removal"]
 
 
 def fail(message):
@@ -74,17 +75,17 @@ def main():
         if done.returncode != 0:
             fail(f"STA at {corner} exited with {done.returncode}, see {log}")
         timing[corner] = figures(log.read_text())
-        for name in ["setup_slack_ns", "hold_slack_ns", "area_um2", "cell_count"]:
+        for name in ["setup_slack_ns", "hold_slack_ns", "recovery_slack_ns", "removal_slack_ns", "area_um2", "cell_count"]:
             if not math.isfinite(timing[corner].get(name, math.nan)):
                 fail(f"STA at {corner} printed no finite {name}, see {log}")
 
     # FIGURES
     for corner in CORNERS:
-        for check in ["setup", "hold"]:
+        for check in CHECKS:
             print(f"{check}_slack_{corner}_ns = {timing[corner][f'{check}_slack_ns']:.4f}")
     print(f"route_violations = {route_violations(logs, reports)}")
-    print(f"setup_slack_ns = {min(t['setup_slack_ns'] for t in timing.values()):.4f}")
-    print(f"hold_slack_ns = {min(t['hold_slack_ns'] for t in timing.values()):.4f}")
+    for check in CHECKS:
+        print(f"{check}_slack_ns = {min(t[f'{check}_slack_ns'] for t in timing.values()):.4f}")
     print(f"area_um2 = {timing['slow']['area_um2']:.1f}")
     print(f"cell_count = {int(timing['slow']['cell_count'])}")
     print(f"wall_time_s = {time.monotonic() - start:.0f}")

@@ -28,10 +28,10 @@ set_output_delay -clock clk -min 0 [all_outputs]
 
 # ASYNCHRONOUS RESETS
 # rst_n comes from a tester pin and clk_lost from clk_watch, neither in step
-# with clk. Recovery is timed with the port budget so that the reset tree
-# reaches every flop well inside a cycle. Removal is left untimed, since a
-# release has no earliest time against the clock and a check against a
-# made-up one would only pad the reset nets.
+# with clk. They reach only the two synchronisers, whose release is timed
+# with the port budget for recovery and from a zero delay for removal. Every
+# other flop is reset from a synchroniser's output, so its recovery and
+# removal are ordinary paths within clk.
 set async_resets [get_ports {rst_n clk_lost}]
 set_input_delay -clock clk -max $port_delay $async_resets
-set_false_path -hold -from $async_resets
+set_input_delay -clock clk -min 0 $async_resets
