@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -320,13 +321,28 @@ def timing_deck(corner_env):
 TIMING_NAMES = ["run_rise1", "run_fall1", "run_rise2", "run_fall2", "dec_first", "dec_second"]
 
 
+def finite(deck, values, names):
+    """The named values of a deck, each present and finite."""
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ParameterError(f"{deck}: no value for {', '.join(missing)}")
+    picked = {name: values[name] for name in names}
+    if not all(math.isfinite(value) for value in picked.values()):
+        raise ParameterError(f"{deck}: a value is not finite: {picked}")
+    return picked
+
+
 def timing_from(values):
+    values = finite("timing", values, ["run_rise1", "run_fall1", "run_rise2", "run_fall2"])
+
     # the logic edges cross vdd/2 half way up their ramps
     edges = [(FIRST_EDGE + LOGIC_EDGE / 2) * 1e-9, (FIRST_EDGE + PERIOD + LOGIC_EDGE / 2) * 1e-9]
     settles = [values["run_rise1"] - edges[0], values["run_rise2"] - edges[1]]
     on_times = [values["run_fall1"] - values["run_rise1"], values["run_fall2"] - values["run_rise2"]]
     if values["run_rise2"] < values["run_fall1"]:
         raise ParameterError("timing: the tail did not turn off after the first decision")
+    if min(settles) <= 0 or min(on_times) <= 0:
+        raise ParameterError("timing: the tail turned on before its clock edge or off before it turned on")
     return min(settles), max(on_times), settles
 
 
@@ -379,13 +395,18 @@ BASE_NAMES = ["base_p", "run_p", "base_n", "run_n"]
 
 def driver_tau_from(values):
     # the slower of driver.sp's rising and falling cases
-    return max(values["driver_tau_rise_ns"], values["driver_tau_fall_ns"])
+    values = finite("driver", values, ["driver_tau_rise_ns", "driver_tau_fall_ns"])
+    return max(values.values())
 
 
 def base_from(values):
+    values = finite("base", values, BASE_NAMES)
+
     # an operating point that failed goes on as a transient and can leave the timer unreleased
     if min(values["run_p"], values["run_n"]) < 0.9:
         raise ParameterError("base: the settle timer was not released, so the tail was off")
+    if min(values["base_p"], values["base_n"]) <= 0:
+        raise ParameterError(f"base: {values['base_p']:.4g} A and {values['base_n']:.4g} A, but both bases draw current")
     return (values["base_p"] + values["base_n"]) / 2
 
 

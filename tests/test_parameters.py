@@ -138,6 +138,23 @@ def test_timing_tail_still_on_fails():
         parameters.timing_from(timing_values([7.5, 8.0], [120.0, 36.0]))
 
 
+@pytest.mark.parametrize("name", ["run_rise1", "run_fall1", "run_rise2", "run_fall2"])
+def test_timing_garbled_or_missing_value_fails(name):
+    values = timing_values([7.5, 9.0], [38.0, 36.0])
+    values[name] = float("nan")
+    with pytest.raises(parameters.ParameterError):
+        parameters.timing_from(values)
+    del values[name]
+    with pytest.raises(parameters.ParameterError):
+        parameters.timing_from(values)
+
+
+@pytest.mark.parametrize("settles_ns", [[-2.0, 9.0], [9.0, -2.0]])
+def test_timing_tail_on_before_its_edge_fails(settles_ns):
+    with pytest.raises(parameters.ParameterError):
+        parameters.timing_from(timing_values(settles_ns, [38.0, 36.0]))
+
+
 # BASE CURRENT AND DRIVER
 
 def test_base_current_known_answer():
@@ -151,9 +168,40 @@ def test_base_current_with_the_timer_held_fails(run_p, run_n):
         parameters.base_from({"base_p": 12e-9, "run_p": run_p, "base_n": 14e-9, "run_n": run_n})
 
 
+def test_base_current_mean_in_either_order():
+    values = {"base_p": 12e-9, "run_p": 1.0, "base_n": 14e-9, "run_n": 0.99}
+    swapped = {"base_p": 14e-9, "run_p": 0.99, "base_n": 12e-9, "run_n": 1.0}
+    assert parameters.base_from(values) == pytest.approx(parameters.base_from(swapped))
+
+
+@pytest.mark.parametrize("base_p, base_n", [(-12e-9, 14e-9), (12e-9, -14e-9)])
+def test_base_current_of_swapped_sign_fails(base_p, base_n):
+    with pytest.raises(parameters.ParameterError):
+        parameters.base_from({"base_p": base_p, "run_p": 1.0, "base_n": base_n, "run_n": 1.0})
+
+
+@pytest.mark.parametrize("name", ["base_p", "run_p", "base_n", "run_n"])
+def test_base_current_garbled_or_missing_value_fails(name):
+    values = {"base_p": 12e-9, "run_p": 1.0, "base_n": 14e-9, "run_n": 0.99}
+    values[name] = float("nan")
+    with pytest.raises(parameters.ParameterError):
+        parameters.base_from(values)
+    del values[name]
+    with pytest.raises(parameters.ParameterError):
+        parameters.base_from(values)
+
+
 def test_driver_tau_is_the_slower_case_in_either_order():
     assert parameters.driver_tau_from({"driver_tau_rise_ns": 0.47, "driver_tau_fall_ns": 0.30}) == 0.47
     assert parameters.driver_tau_from({"driver_tau_rise_ns": 0.30, "driver_tau_fall_ns": 0.47}) == 0.47
+
+
+@pytest.mark.parametrize("rise, fall", [(float("nan"), 0.30), (0.47, float("nan")), (None, 0.30), (0.47, None)])
+def test_driver_tau_garbled_or_missing_fails(rise, fall):
+    values = {name: value for name, value in (("driver_tau_rise_ns", rise), ("driver_tau_fall_ns", fall))
+              if value is not None}
+    with pytest.raises(parameters.ParameterError):
+        parameters.driver_tau_from(values)
 
 
 def test_within_range():
