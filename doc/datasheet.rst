@@ -41,7 +41,7 @@ Pins
    * - rst_n
      - in
      - vdd
-     - asynchronous reset, active low
+     - reset, active low, asserted asynchronously and released through a two-flop synchroniser, so the first conversion samples at the third rising edge after the release
    * - test_en, test_shift, test_sdi
      - in
      - vdd

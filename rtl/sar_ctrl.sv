@@ -48,8 +48,9 @@ module sar_ctrl (
   assign seq_rst_in_n = rst_n & ~clk_lost;
 
   // RESET SYNCHRONISERS
-  // Both resets are asserted at once and released two rising edges later, so
-  // no flop sees a release inside its recovery or removal window.
+  // Both resets are asserted at once and released after two rising edges, so
+  // every other flop sees the release in step with clk. A release near an
+  // edge can leave the first stage metastable, and it has a period to settle.
   logic [1:0] rst_sync;
   logic [1:0] seq_sync;
   logic       res_rst_n;   // results and test register
