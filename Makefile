@@ -2,11 +2,11 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
-LEAVES := cap_array bp_driver drive_enable vref_switch input_tg top_switch preamp latch down_shifter up_shifter bias clk_watch
+LEAVES := cap_array bp_driver bp_driver_small drive_enable vref_switch input_tg top_switch preamp latch down_shifter up_shifter bias clk_watch vdd_watch
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics clean test convert plot plot-duty plot-clock plot-layout plot-model thresholds crossings tester
+.PHONY: all netlists clean test convert plot plot-duty plot-clock plot-layout plot-model thresholds crossings tester
 
 all: netlists cosim layout build/layout/comparator_core.spice build/layout/comparator_core.pex.spice
 
@@ -20,10 +20,6 @@ build/xschem/%.spice: xschem/%.sch
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	  -o $(CURDIR)/build/xschem -N $*.spice $<
 	@test -s $@
-
-# The leaf schematics are written by the scripts in xschem/draw.
-schematics:
-	cd xschem/draw && python3 comparator_cells.py && python3 dac_cells.py && python3 clock_cells.py
 
 clean:
 	rm -rf build
@@ -72,6 +68,7 @@ crossings: all
 	  signoff sim benches/crossings.toml $$bench --corner $(CROSSINGS) --out build/crossings/$$bench; done > build/crossings.log 2>&1
 	-signoff sim benches/crossings.toml base_charge --corner tt_hot_slow_hbt --out build/crossings/base_charge >> build/crossings.log 2>&1
 	-signoff sim benches/crossings.toml testmode --corner tt_hot_slow_hbt,ff_hot_slow_passives --out build/crossings/testmode >> build/crossings.log 2>&1
+	-signoff sim benches/crossings.toml duty_codes --corner tt_hot_slow_hbt,ff_hot_low_supply --out build/crossings/duty_codes >> build/crossings.log 2>&1
 	grep -E '^[a-z_]+ [a-z_]+: ' build/crossings.log
 
 # Outside CI: the tester's forced-code thresholds on transistors at tt.

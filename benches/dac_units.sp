@@ -73,7 +73,7 @@ xgate high switch_on switch_on_b vdd vdda vss up_shifter
 vtg_in tg_source 0 0
 rtg_in tg_source tg_a 1k
 itg 0 tg_b 20u
-xtg tg_a tg_b switch_on switch_on_b vdda vss input_tg
+xtg tg_a tg_b switch_on vss input_tg
 
 * TOP_SWITCH ON-RESISTANCE
 vcm_source vcm_source 0 1.5

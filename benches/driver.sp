@@ -62,7 +62,7 @@ cpreamp_fall top_fall vss 100f
 * case puts the whole MSB capacitance from the bottom plate to ground.
 .subckt grounded_msb vin d en smp_in smp_in_b vref vdd vdda vss
 xdriver b9 d en vref vdd vss bp_driver
-xswitch vin b9 smp_in smp_in_b vdda vss input_tg
+xswitch vin b9 smp_in vss input_tg
 xmsb vss b9 cap_cmim w=2u l=2u m=512
 cw_b9 b9 vss 90f
 .ends grounded_msb

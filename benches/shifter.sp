@@ -104,22 +104,16 @@ end
 echo "shifter_delay_ns = $&worst"
 
 * BREAK BEFORE MAKE
-* input_tg is open once its NMOS gate is below 10% of vdda and its PMOS gate
-* above half of vdda, at least 0.49 V above the highest input. A driver is on
+* input_tg is open once its gate is below 10% of vdda. A driver is on
 * once its PMOS gate is 10% of vdd below the rail or its NMOS gate 10% above
 * ground. Release is the same with the edges swapped.
 let tg_n_low = 0.1*supply_high
-let tg_p_high = 0.5*supply_high
 let gate_p_on = 0.9*supply_low
 let gate_n_on = 0.1*supply_low
 meas tran t_tg_n when v(smp_in_out_b)=$&tg_n_low fall=1
-meas tran t_tg_p when v(smp_in_out)=$&tg_p_high rise=1
 meas tran t_drv_p when v(xcdac_p.xdrv9.gate_p)=$&gate_p_on fall=1 td=10n
 meas tran t_drv_n when v(xcdac_p.xdrv8.gate_n)=$&gate_n_on rise=1 td=10n
 let tg_off = t_tg_n
-if t_tg_p > tg_off
-  let tg_off = t_tg_p
-end
 let drv_on = t_drv_p
 if t_drv_n < drv_on
   let drv_on = t_drv_n
@@ -128,13 +122,9 @@ let drive_gap_ns = (drv_on - tg_off)*1e9
 echo "drive_gap_ns = $&drive_gap_ns"
 
 meas tran t_close_n when v(smp_in_out_b)=$&tg_n_low rise=1 td=60n
-meas tran t_close_p when v(smp_in_out)=$&tg_p_high fall=1 td=60n
 meas tran t_drv_p_off when v(xcdac_p.xdrv9.gate_p)=$&gate_p_on rise=1 td=60n
 meas tran t_drv_n_off when v(xcdac_p.xdrv8.gate_n)=$&gate_n_on fall=1 td=60n
 let tg_close = t_close_n
-if t_close_p < tg_close
-  let tg_close = t_close_p
-end
 let drv_off = t_drv_p_off
 if t_drv_n_off > drv_off
   let drv_off = t_drv_n_off

@@ -7,19 +7,23 @@ import measure
 import whole_deck as wd
 
 # Conversions named on the command line, each as KIND:CODE, where KIND is
-# centre (the code's centre), below or above (0.25 LSB from its threshold).
+# centre (the code's centre), below or above (0.25 LSB from its threshold), all
+# at 50% duty, or duty40 or duty60 (the code's centre at that clock duty).
 OFFSETS = {"below": (-0.25, -1), "above": (0.25, 0)}
+DUTIES = {"duty40": 0.4, "duty60": 0.6}
 
 
 def case(text):
     kind, _, number = text.partition(":")
     code = int(number)
     if kind == "centre":
-        return measure.code_centre(code, converter.VREF), code
+        return measure.code_centre(code, converter.VREF), code, 0.5
+    if kind in DUTIES:
+        return measure.code_centre(code, converter.VREF), code, DUTIES[kind]
     if kind in OFFSETS:
         offset, shift = OFFSETS[kind]
-        return converter.threshold_input(offset, code), code + shift
-    raise SystemExit(f"unknown case {text!r}: use centre:CODE, below:CODE or above:CODE")
+        return converter.threshold_input(offset, code), code + shift, 0.5
+    raise SystemExit(f"unknown case {text!r}: use centre:CODE, below:CODE, above:CODE, duty40:CODE or duty60:CODE")
 
 
 def main(arguments):
@@ -28,7 +32,8 @@ def main(arguments):
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     cases = {text.replace(":", "_"): case(text) for text in arguments}
-    decks = {name: converter.conversion_deck(f"{name}, {vdiff * 1e3:.4f} mV", vdiff) for name, (vdiff, _) in cases.items()}
+    decks = {name: converter.conversion_deck(f"{name}, {vdiff * 1e3:.4f} mV, duty {duty:.2f}", vdiff, duty)
+             for name, (vdiff, _, duty) in cases.items()}
 
     values, failed = wd.read_runs(wd.run_all(decks, folder), [f"dout{bit}" for bit in converter.BITS])
     got = {}
@@ -42,8 +47,9 @@ def main(arguments):
     if failed:
         print("\n".join(failed), file=sys.stderr)
         return 1
-    print(f"misses = {measure.misses([got[name] for name in cases], [want for _, want in cases.values()])}")
-    print(f"max_error_lsb = {measure.worst_error_lsb([got[name] for name in cases], [want for _, want in cases.values()])}")
+    wants = [want for _, want, _ in cases.values()]
+    print(f"misses = {measure.misses([got[name] for name in cases], wants)}")
+    print(f"max_error_lsb = {measure.worst_error_lsb([got[name] for name in cases], wants)}")
     return 0
 
 

@@ -67,7 +67,7 @@ def pwl(points, start=0, vdd_name="vdd"):
     return "pwl(" + " ".join(text) + ")"
 
 
-def deck(title, inputs, logic_inputs, stop_ns, measures, saves, clock=None, duty=0.5):
+def deck(title, inputs, logic_inputs, stop_ns, measures, saves, clock=None, duty=0.5, vdd_wave=None):
     """A whole-converter deck: analog blocks as transistors, sar_ctrl through d_cosim, kit cells between."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vinp, vinn = inputs
@@ -80,7 +80,7 @@ def deck(title, inputs, logic_inputs, stop_ns, measures, saves, clock=None, duty
         "",
         "* SUPPLIES",
         "vvdda vdda 0 {vdda}",
-        "vvdd vdd 0 {vdd}",
+        f"vvdd vdd 0 {vdd_wave or '{vdd}'}",
         "",
         "* INPUTS AND REFERENCES",
         f"vinp_src inp_s 0 {vinp}",
@@ -133,11 +133,10 @@ def control_lines(analysis):
 
 
 # BREAK BEFORE MAKE
-# input_tg counts as open once its NMOS gate is below 10% of vdda and its PMOS
-# gate above half of vdda, at least 0.49 V above the highest input. A driver
+# input_tg counts as open once its gate is below 10% of vdda. A driver
 # counts as on once its PMOS gate is 10% of vdd below the rail or its NMOS gate
 # 10% above ground. Both take the first edges after r1 of the frame.
-SWITCH_OFF = {"t_tg_n": ("xana.smp_in", "0.1*vdda", "fall"), "t_tg_p": ("xana.smp_in_b", "0.5*vdda", "rise")}
+SWITCH_OFF = {"t_tg_n": ("xana.smp_in", "0.1*vdda", "fall")}
 DRIVER_ON = {
     "t_drv_p9": ("xana.xdac_p.xdrv9.gate_p", "0.9*vdd", "fall"),
     "t_drv_p8": ("xana.xdac_p.xdrv8.gate_n", "0.1*vdd", "rise"),

@@ -75,17 +75,35 @@ Operating conditions
    * - vdda
      - 2.97 to 3.63 V
    * - vdd
-     - 1.08 to 1.32 V, in any order with vdda (vref is cut off while vdd is absent)
+     - 1.08 to 1.32 V, in either order with vdda, within the ratings below while a supply is absent
    * - Temperature
      - -40 to 125 C
    * - Clock
      - 12 MHz, 40 to 60% duty, running continuously during a conversion
    * - Lowest clock
-     - clk_watch resets the sequencer to tracking when the clock stays in one phase for 358 to 500 ns (every corner and crossing run), so each phase must stay shorter than 358 ns. At 50% duty that is a clock of at least 1.4 MHz. A slower or stopped clock is safe but converts nothing.
+     - clk_watch resets the sequencer to tracking when the clock stays in one phase for 409.6 to 430.7 ns at the three corners (clk_watch rows in the clean-clone CI run of af2e2dc) and for 368 ns at the fastest crossing (doc/crossings.rst), so each phase must stay shorter than 368 ns. At 50% duty that is a clock of at least 1.4 MHz. A slower or stopped clock is safe but converts nothing.
    * - vref load
      - the DAC's switching charge, by estimate at most C_a vref = 6.5 pC a side per conversion (about 13 uA at 1 MS/s), not simulated as a figure
    * - Input
      - 1 kohm source a pin; about 140 to 300 fC leaves an input per conversion, the input switches' own channel charge (converter bench)
+
+Supplies in either order
+------------------------
+
+vdda and vdd may rise and fall in either order. While vdd is absent, the up_shifters' leakers hold the converter tracking and vdd_ok holds the reference switches open. While vdda is absent, drive_enable reads input_tg as closed and keeps every driver off. vdd_ok rises once vdd has passed vref by 20 to 30 mV and falls 20 to 30 mV lower, so the drivers' PMOS hold against the 1.0 V rail whenever the reference reaches them. It rises slowly (about 2 us), which spreads the charge that the reference switches take from vref. After vdd returns from a brown-out, conversions that start 3 us later are exact (brown_out row).
+
+.. list-table:: Ratings while a supply is absent
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Condition
+     - Rating
+   * - vdda absent (at 0 V), vdd up
+     - vref, vcm and ibias at most 0.3 V above vdda, no current into ibias. vinp and vinn up to 1.0 V (full scale) through their 1 kohm sources: no input path reaches a well on vdda.
+   * - vdd absent (at 0 V), vdda up
+     - every pin within its normal range
+   * - Any state
+     - vinp and vinn at most 0.3 V above vref, since the drivers' PMOS wells sit on the reference rails
 
 Electrical characteristics
 --------------------------
@@ -277,7 +295,8 @@ The tester recovers each bit weight and the comparator offset by forced-code sea
 What was and was not run
 ------------------------
 
-- Corners tt, ss_cold and ff_hot in CI for every row. Five crossings (slow and cold with fast passives, fast and hot with slow passives, fast and hot at the lowest supplies, 125 C with the slow HBT, ss at -40 C with vdda 3.63 V) once, outside CI, for each block's shortest bench, on the schematic core (doc/crossings.rst). The offset bench and the whole converter at the eight inputs were not run at the crossings.
+- Corners tt, ss_cold and ff_hot in CI for every row except these, which run at tt alone: function_tt, power and power_margin (the specification states power at tt), clock_return and brown_out (whole-converter decks with a clock stop or a vdd dip, while the safety rows of the same paths run at every corner). The logic bench, the reset test and the flow run no process corner; the flow times its own slow and fast corners.
+- Five crossings (slow and cold with fast passives, fast and hot with slow passives, fast and hot at the lowest supplies, 125 C with the slow HBT, ss at -40 C with vdda 3.63 V) once, outside CI, for each block's shortest bench on the extracted core, and the converter's centres of codes 12, 594 and 1012 at 50% and 60% duty at two of them (doc/crossings.rst). The offset bench and the whole converter at the eight inputs were not run at the crossings.
 - Mismatch: 30 seeded samples a corner for the comparator offset, and 10 seeded capacitor draws a corner in the model. No mismatch run of the whole converter.
 - Noise is an estimate from .noise, since the devices are silent in a transient.
 - The npn13G2 units run at about 125 nA each, where Vbe is near 0.61 V at 27 C, below the model's stated range (0.65 to 0.96 V) though inside its measured Gummel range (0.3 to 1.04 V).

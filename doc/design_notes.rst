@@ -13,7 +13,7 @@ up_shifter vdd-absent detector current
    With its pull-up gate on vss the detector drew 1.08 uA at ss_cold with vdda at 3.63 V. The gate now goes to vdd, so the pull-up is off in normal operation, and the detector draws 0.47 uA.
 
 bp_driver with vref up and vdd absent
-   In an operating point at tt with vdd at 0 V, one driver drew 1.16 mA from vref, most of it into the vdd rail through the source-to-well junction of the vref switch. The switch PMOS well was moved to vref, which removes the path into vdd and cuts the current to 0.43 mA. The PMOS still turns on, because the unpowered NAND holds its gate near 0 V, so vref still reaches the bottom plates. This case stays open (see the review table, S3).
+   In an operating point at tt with vdd at 0 V, one driver drew 1.16 mA from vref, most of it into the vdd rail through the source-to-well junction of the vref switch. The switch PMOS well was moved to vref, which removes the path into vdd and cuts the current to 0.43 mA. The PMOS still turns on, because the unpowered NAND holds its gate near 0 V, so vref still reaches the bottom plates. The vref switches, gated by vdd_ok, closed this case (S3 in the review table).
 
 Driver load in the settling bench
    With the top plate floating the MSB driver sees only half of its capacitance, so the first driver bench read a tau of 0.33 ns at tt. A case with the whole MSB capacitance grounded was added, and it sets the figure (0.54 ns at tt, 0.65 ns at ss_cold).
@@ -147,6 +147,41 @@ power_up bench at the crossings
 
 Full-scale codes at 125 C with the slow HBT
    At the tt_hot_slow_hbt crossing the centres of codes 12 and 1012 converted to 13 and 1011. This meets the 1 LSB of the DC row with no margin, and it is the direction of both the base charge and the drivers' NMOS leakage. doc/crossings.rst keeps the figures.
+
+Power order, supply ramps and the leaf sheets
+---------------------------------------------
+
+These notes come from the round of work on either power-up order, the supply ramps, the synchronised reset release and the leaf schematics drawn as wired sheets. Figures before a fix come from hand-run decks or `signoff sim` runs on the earlier netlists at the corner named.
+
+Drivers enabled with vdda absent
+   With vdd up and vdda at 0 V, drive_enable's inverter on input_tg's PMOS gate ran on vdda, so it read the dead rail as an open switch and enabled the drivers, and a full-scale input forward-biased the input_tg PMOS well into the vdda rail (148 uA at tt while tracking, in the review's operating points). The inverter now runs on vdd, so a low tg_p reads as closed and the drivers stay off until vdda is up and the shifter has opened the switch. input_tg lost its PMOS, which conducted only above about 1.3 V, far above the 1.0 V input, so no input meets a well on vdda. With every pin at 0.3 V the inputs then draw 21 pA and vref 51 pA at tt, tracking and converting (power_up bench).
+
+Drivers leaking from vref while vdd is low
+   A DC sweep of vdd with 22 disabled bp_drivers (24 um / 0.13 um PMOS, vref 1.0 V, plates at 0 V) gave 5.5 uA at vdd = 1.0 V and 1.2 uA at 1.08 V at ff_hot, so no threshold inside the operating range could keep vref under 1 uA through a ramp. Bits 9 and 8 now have 30 um / 0.18 um PMOS (the same on-resistance, a third of the leakage), and bits 7 to 0 and the dummy a bp_driver_small with 6 um / 0.18 um PMOS and a 6 um over 20 um NMOS stack, about 0.5 ns on bit 7. One side's eleven drivers then leak 0.66 uA at vdd = 0.98 V and 0.44 uA at 1.0 V at ff_hot.
+
+vdd_ok from a fixed threshold
+   The fifth up_shifter raised vdd_ok at a vdd of 0.63 V at tt, where the drivers' PMOS still conduct. vdd_ok now comes from vdd_watch, a self-biased comparator of vdd against vref with a 5 um / 4 um input pair, ANDed with that up_shifter's output, which still holds it low while vdd is absent. In DC sweeps it rises at 1.019 to 1.029 V and falls at 0.999 to 1.001 V over the three corners.
+
+vdd_watch gain stage at ff_hot
+   The first gain stage was a ratioed inverter on the comparator's output, which swings only from 0 V to the tail node, 2.2 V at ff_hot. It never switched at ff_hot. A common-source NMOS with a long-L load, which trips near 0.8 V, replaced it.
+
+Reference switch charge at the vdd_ok edges
+   With a fast vdd_ok, closing the reference switches drew 125 uA from vref for a few nanoseconds as the rails charged, and opening them 428 uA, about 2 pC each. The power_up bench's npn13G2 stalled at those edges at tt and ss_cold. vdd_ok now rises through a 0.15 um / 4 um PMOS, about 2 us to 90%, and falls through a 0.3 um / 1 um NMOS, about 100 ns. The bench reads each pin's current through a 5 us meter, so the switch edges count at their charge, and it prints the raw peaks beside the rows.
+
+vdd_ok too late after a brown-out
+   The first brown_out deck read the frame right after vdd returned, while vdd_ok was still rising, and it read 1023 for the centre of code 594. The deck now reads the first frame that starts 3 us after the dip and checks that vdd_ok reached 90% of vdda before that frame sampled. The datasheet gives the recovery time.
+
+Stalls as a supply reaches 0 V
+   With both supplies falling to 0 V the power_up bench stopped with "timestep too small" in the npn13G2 and in the up_shifters' leaker nodes. Every node now has a 1 Tohm shunt, gmin is 1e-10, reltol is the default, and each case stops 1 us before its last supply reaches 0 V.
+
+Reset synchroniser and the first frame
+   With rst_n and clk_lost released through two-flop synchronisers, the first converter deck read code 0 for the centre of code 594, with nine firings instead of ten. clk_lost is high at the operating point and falls about 17 ns after the first rising clock edge, so the sequencer was released one period later than the benches assumed. The decks now start frame 0 at rising edge 2 and release rst_n at 5 ns, which makes every whole-converter deck one period (83.3 ns) longer.
+
+Global rails in the wired sheets
+   The first wired preamp used xschem's vdd and gnd symbols for the rails, and its netlist gained ``.GLOBAL vdd`` and ``.GLOBAL vss``, which would have joined every subcircuit's supply by name, whatever its ports. The rails are plain wires ending in an iopin or a lab_pin.
+
+Wired sheets against the written ones
+   The twelve leaves were redrawn as wired sheets. xschem's netlists of the new sheets were compared with those of the old sheets device by device (model, parameters and the nodes of every instance, and the port order): preamp 97 devices, latch 24, down_shifter 8, bias 28, cap_array 23, bp_driver 15, drive_enable 18, vref_switch 3, input_tg 2, top_switch 1, up_shifter 23 and clk_watch 28, all the same. The vector units QP[32:1] and QN[32:1] netlist as XQP[32] to XQP[1], which were matched with the old XQP32 to XQP1, and LVS of comparator_core matched. The planted faults on bias.sch and cap_array.sch change the same single device as before. The power-order changes above were made after this comparison, on the wired sheets.
 
 Layout of the comparator core
 -----------------------------

@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - medium
      - pre_en high with floating top plates (late vdd, a stopped clock, an open reset value) drains the top plates until Vce exceeds 1.5 V.
      - Reset leaves the converter tracking with pre_en low. The up_shifter leakers hold that state without vdd.
-     - shifter bench (outputs with vdd absent) and the power_up bench. The reset test is not built yet and stands in signoff/pending.
+     - shifter bench (outputs with vdd absent), the power_up bench and the reset test (no unknown output after reset).
    * - R11
      - medium
      - Forced code 0 at full scale holds the top plates at 0.53 and 2.47 V for a whole test frame, reverse-biasing a base-emitter junction by 1.6 to 1.8 V.
@@ -146,7 +146,7 @@ The first cut was read as a designer reads it: leaf netlists, the levels above t
      - medium
      - clk_lost used as rst_n would clear dout, test_cmp and the test register, so a tester that parks the clock after loading a code would then compare at 512.
      - clk_lost resets the sequencer alone. dout, test_cmp and the test register stay on rst_n.
-     - clock_return deck (the first conversion after the return, row clock_return at tt). The logic bench and the reset test, which check that the registers survive a clk_lost pulse, are not built yet and stand in signoff/pending.
+     - clock_return deck (the first conversion after the return, row clock_return at tt), and the logic bench, whose clk_lost pulses must leave dout, test_cmp and the test register as they were (planted fault clk_lost_clears_results).
    * - C5
      - medium
      - Six whole-converter clock_stop decks and six forced-code decks would add about 54 CPU-minutes to CI.
@@ -156,7 +156,7 @@ The first cut was read as a designer reads it: leaf netlists, the levels above t
 Review of the first release
 ---------------------------
 
-The first release was read with a clean-clone CI run, the leaf netlists, the benches, the layout scripts with the extracted core, the model and the datasheet. The converter decks were run again with the clock's high time at 40% and 60% of the period, which the datasheet allows. The cases below were closed in the next round of work. E3 to E5 and A2 to A4 belong to the power order, the reset release and the records, and are not in this table yet. The rows named under 'Covered by' ran in the clean-clone CI run of commit af2e2dc, whose figures are in the README's results table: every one of them is met there but noise_margin, which is on the pending list with its figures.
+The first release was read with a clean-clone CI run, the leaf netlists, the benches, the layout scripts with the extracted core, the model and the datasheet. The converter decks were run again with the clock's high time at 40% and 60% of the period, which the datasheet allows. The cases E1, E2, E6, L1 to L4 and A1 were closed in the next round of work, and their rows ran in the clean-clone CI run of commit af2e2dc: every one of them is met there but noise_margin, which is on the pending list with its figures. E3 to E5 and A2 to A4, on the power order, the reset release and the records, were closed in the round after, and their rows ran in the clean-clone CI run that the README names.
 
 .. list-table::
    :header-rows: 1
@@ -207,3 +207,33 @@ The first release was read with a clean-clone CI run, the leaf netlists, the ben
      - The noise row took the latch's noise from the schematic latch with ideal 10 kohm loads.
      - The noise bench holds a second extracted comparator_core in its integration phase, with regp and regn tied by a noiseless 10 Mohm so that its operating point does not latch at ss_cold, and takes the latch's noise from it.
      - noise and noise_margin rows.
+   * - E3
+     - high
+     - vdd up and vdda absent, vinp = 1.0 V and vinn = 0 through 1 kohm: the input drew 148 uA at tt and 296 uA at ff_hot while tracking (operating points). The input_tg PMOS well sat on the dead vdda rail, and drive_enable read the missing vdda as switches open and enabled the drivers.
+     - drive_enable senses input_tg's gate on vdd, so a missing vdda reads as a closed switch and the drivers stay off. input_tg is an NMOS alone, since its PMOS conducted only above 1.3 V. The datasheet states the ratings for an unpowered vdda (no pin more than 0.3 V above it).
+     - power_up rows vdda_absent_vref, vdda_absent_input (every pin at 0.3 V, tracking and converting) and vdda_absent_full_scale (vinp held at 1.0 V), every corner.
+   * - E4
+     - medium
+     - vdd_ok rose at a vdd of 0.63 to 0.65 V at tt, where the drivers' PMOS still conduct: vref drove 69 uA into vinp at 0.65 V (a DC sweep). At ff_hot 22 drivers leaked 5.5 uA at vdd = 1.0 V, so no fixed threshold could serve.
+     - Bits 9 and 8 have 30 um / 0.18 um PMOS and the other bits a smaller bp_driver_small, for about a fifth of the leakage. vdd_watch compares vdd with vref and raises vdd_ok near 1.03 V and drops it near 1.0 V, with a slow rise and a quick fall.
+     - power_up rows ramp_vref and ramp_input (vdd and vdda rising and falling in either order and a vdd brown-out to 0.7 V, every corner), vdd_ok_rise, vdd_ok_rise_high and vdd_ok_fall; brown_out row at tt (the first conversion after a dip to 0.7 V).
+   * - E5
+     - medium
+     - rst_n was released with no synchroniser, so a release inside the recovery window could leave the step counter partly cleared and start a partial frame with valid set. The constraints false-pathed the removal.
+     - rst_n and the sequencer's reset from clk_lost are asserted asynchronously and released through two flops. The flow times recovery and removal.
+     - logic bench (releases of rst_n and clk_lost from 1 ns to 1 ps either side of a rising edge, every frame checked whole), reset test, flow rows flow_recovery and flow_removal.
+   * - A2
+     - medium
+     - The model's measurement code (bit weights by charge, timing, base current) and the deck runner's log checks had no tests.
+     - Tests with known answers, both orders and garbled input. They found that the timing, base-current and driver figures took a NaN or a missing value quietly, which they now refuse.
+     - tests/test_parameters.py, tests/test_whole_deck.py, tests/test_measure.py.
+   * - A3
+     - low
+     - The pending row extraction_selft said 'tool:', though the layout carries no selft and signoff documents its extracted key for the project's own copy.
+     - The row is gone. The datasheet still says that self-heating is off.
+     - signoff/pending.
+   * - A4
+     - low
+     - The datasheet said that every row ran at every corner, and gave a 358 ns trip time that no run made. This table still called the logic bench and the reset test unbuilt, a design note called S3 open, and the README's CI time was not reproduced.
+     - The datasheet lists the rows run at tt alone, the lowest clock comes from the clk_watch rows of a named run, and the stale lines are corrected.
+     - doc/datasheet.rst, README.md, this table and doc/design_notes.rst.

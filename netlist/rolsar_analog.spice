@@ -11,9 +11,11 @@ xup_pre pre_en pre_en_a pre_en_b vdd vdda vss up_shifter
 xup_lat lat lat_a lat_b vdd vdda vss up_shifter
 
 * SUPPLY DETECTOR
-* A fifth up_shifter with its input on vdd. Its leaker holds vdd_ok low while
-* vdd is absent, so the reference switches stay open.
-xup_ok vdd vdd_ok vdd_ok_b vdd vdda vss up_shifter
+* A fifth up_shifter with its input on vdd, whose leaker holds vdd_up low while
+* vdd is absent. vdd_ok also waits for vdd to pass vref, since below that the
+* drivers' PMOS, gated from vdd, leak from the 1.0 V rail into the inputs.
+xup_ok vdd vdd_up vdd_up_b vdd vdda vss up_shifter
+xvdd_watch vdd vref vdd_up vdd_ok vdda vss vdd_watch
 
 * REFERENCE SWITCHES
 * One rail a side: a shared rail would join vinp to vinn through the drivers'

@@ -64,22 +64,22 @@ def test_read_runs_of_nothing_is_empty():
 
 # BREAK BEFORE MAKE
 
-def gaps(off_n, off_p, on_p9, on_p8, on_n9, on_n8):
-    return {"t_tg_n": off_n, "t_tg_p": off_p, "t_drv_p9": on_p9, "t_drv_p8": on_p8, "t_drv_n9": on_n9,
+def gaps(off_n, on_p9, on_p8, on_n9, on_n8):
+    return {"t_tg_n": off_n, "t_drv_p9": on_p9, "t_drv_p8": on_p8, "t_drv_n9": on_n9,
             "t_drv_n8": on_n8}
 
 
 def test_drive_gap_from_the_last_switch_to_the_first_driver_in_either_order():
-    # switches off at 100.2 and 100.5 ns, first driver on at 101.6 ns
+    # switch off at 100.5 ns, first driver on at 101.6 ns
     ns = 1e-9
-    assert whole_deck.drive_gap_ns(gaps(100.2 * ns, 100.5 * ns, 101.6 * ns, 102 * ns, 101.9 * ns, 102.1 * ns)) \
+    assert whole_deck.drive_gap_ns(gaps(100.5 * ns, 101.6 * ns, 102 * ns, 101.9 * ns, 102.1 * ns)) \
         == pytest.approx(1.1)
-    assert whole_deck.drive_gap_ns(gaps(100.5 * ns, 100.2 * ns, 102.1 * ns, 101.9 * ns, 102 * ns, 101.6 * ns)) \
+    assert whole_deck.drive_gap_ns(gaps(100.5 * ns, 102.1 * ns, 101.9 * ns, 102 * ns, 101.6 * ns)) \
         == pytest.approx(1.1)
 
 
 def test_drive_gap_missing_edge_fails():
-    values = gaps(1e-7, 1e-7, 1e-7, 1e-7, 1e-7, 1e-7)
+    values = gaps(1e-7, 1e-7, 1e-7, 1e-7, 1e-7)
     del values["t_drv_n8"]
     with pytest.raises(KeyError):
         whole_deck.drive_gap_ns(values)

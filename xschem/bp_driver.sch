@@ -21,8 +21,9 @@ T {4u: the stacked
 switch gates} 500 412 0 0 0.25 0.25 {}
 T {as M9} 840 412 0 0 0.25 0.25 {}
 T {OUTPUT SWITCHES} 1100 -300 0 0 0.4 0.4 {}
-T {24u/0.13u: about 120 ohm with
-vref 1.0 V at ss_cold} 1300 -148 0 0 0.25 0.25 {}
+T {30u/0.18u: about 120 ohm with vref 1.0 V at
+ss_cold, and a third of the off leakage of 24u/0.13u
+at ff_hot, so the drivers hold from vdd = 0.95 V} 1300 -148 0 0 0.25 0.25 {}
 T {24u/0.13u over an 80u/0.45u sg13_hv NMOS: about
 113 ohm at ss_cold. The thick-oxide device cuts the
 off leakage from a bottom plate at full scale while
@@ -31,7 +32,7 @@ T {80u/0.45u sg13_hv} 1300 172 0 0 0.25 0.25 {}
 T {The switch well sits on vref, so vref cannot
 forward-bias it into vdd while vdd is absent.} 1100 -250 0 0 0.25 0.25 {}
 T {wire estimate, gate
-run across 8 fingers} 1130 -215 0 0 0.2 0.2 {}
+run across 10 fingers} 1130 -215 0 0 0.2 0.2 {}
 T {wire estimate, gate
 run across 28 fingers} 1130 315 0 0 0.2 0.2 {}
 N 20 -90 20 -110 {lab=vdd}
@@ -123,7 +124,7 @@ C {lab_pin.sym} 420 120 0 1 {name=l22 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 230 0 1 {name=l23 sig_type=std_logic lab=nor_mid}
 C {lab_pin.sym} 420 490 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 760 490 0 1 {name=l25 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -120 0 0 {name=M11 l=0.13u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -120 0 0 {name=M11 l=0.18u w=30u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -120 0 1 {name=l26 sig_type=std_logic lab=vref}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 60 0 0 {name=M12 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 60 0 1 {name=l27 sig_type=std_logic lab=vss}

@@ -13,8 +13,10 @@ TG NMOS off level} 300 -88 0 0 0.25 0.25 {}
 T {0.5u/0.45u, weak,
 sets a low threshold} 300 100 0 0 0.25 0.25 {}
 T {PMOS GATE SENSE} 0 230 0 0 0.4 0.4 {}
-T {P 2u/0.45u against N 0.5u/2u: falls only
-once tg_p is about 60% of vdda} 40 260 0 0 0.25 0.25 {}
+T {On vdd, so a missing vdda leaves tg_p low,
+which reads as closed and keeps the drivers
+off. P 2u/0.45u against N 0.5u/2u: falls
+once tg_p passes about 0.8 V} 40 260 0 0 0.25 0.25 {}
 T {as M1} 700 312 0 0 0.25 0.25 {}
 T {as M2} 700 432 0 0 0.25 0.25 {}
 T {wire estimate} 310 515 0 0 0.2 0.2 {}
@@ -35,7 +37,7 @@ N 220 -30 220 30 {lab=n_open}
 N 180 -60 140 -60 {lab=tg_n}
 N 140 -60 140 60 {lab=tg_n}
 N 140 60 180 60 {lab=tg_n}
-N 220 310 220 290 {lab=vdda}
+N 220 310 220 290 {lab=vdd}
 N 220 490 220 510 {lab=vss}
 N 220 370 220 430 {lab=p_high_b}
 N 180 340 140 340 {lab=tg_p}
@@ -95,14 +97,13 @@ C {ipin.sym} -100 0 0 0 {name=p2 lab=tg_n}
 C {ipin.sym} -100 400 0 0 {name=p3 lab=tg_p}
 C {opin.sym} 2400 0 0 0 {name=p4 lab=en}
 C {iopin.sym} -100 700 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -100 740 0 0 {name=p6 lab=vdda}
 C {iopin.sym} -100 780 0 0 {name=p7 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -60 0 0 {name=M1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -60 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 60 0 0 {name=M2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 60 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 340 0 0 {name=M3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 340 0 1 {name=l3 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 220 340 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 460 0 0 {name=M4 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 460 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 340 0 0 {name=M5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -111,7 +112,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 600 460 0 0 {name=M6 l=0.45u w=0.5u ng=1 m=1 mode
 C {lab_pin.sym} 620 460 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 -110 0 1 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 110 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 290 0 1 {name=l9 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 220 290 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 510 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 290 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 510 0 1 {name=l12 sig_type=std_logic lab=vss}

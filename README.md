@@ -9,7 +9,7 @@ Full scale is 2.0 V peak-to-peak differential around a 0.5 V input common mode, 
 ```
  vinp -1k-[input_tg x11]-+- bottom plates P ==[cap_array P]== top_p --+--[top_switch]-- vcm (1.5 V)
  vref -50R-[vref_switch]-vref_p-[bp_driver x11]+ <-[drive_enable]    |
-              ^ vdd_ok                                               +--> inn  [preamp]-[latch]-[down_shifter]--> dec_p, dec_n
+              ^ vdd_ok <-[vdd_watch]                                 +--> inn  [preamp]-[latch]-[down_shifter]--> dec_p, dec_n
  vinn -1k-[input_tg x11]-+- bottom plates N ==[cap_array N]== top_n --+--> inp     npn13G2    sg13_hv      1.2 V         |
  vref -50R-[vref_switch]-vref_n-[bp_driver x11]+                                   ^ pre_en  ^ lat  | done            v
                                                                          [up_shifter x5] <--- smp_top, smp_in,  [sar_ctrl]
@@ -21,20 +21,22 @@ Full scale is 2.0 V peak-to-peak differential around a 0.5 V input common mode, 
 | Block | Domain | Content |
 |---|---|---|
 | cap_array | | 512..1 units of cap_cmim 2 x 2 um plus a dummy unit, 6.5 pF a side |
-| bp_driver | vdd | tri-state driver, vref or vss onto one bit's bottom plates; the pull-down is an sg13_lv switch over an sg13_hv NMOS, so it barely leaks while the input tracks |
-| drive_enable | vdd | enables a side's eleven bp_drivers only once both input_tg gates are off (break before make) |
-| vref_switch | vdda | sg13_hv NMOS from the vref pin to one side's driver rail, open while vdd is absent |
-| input_tg | vdda | sg13_hv transmission gate from the input to one bottom plate |
+| bp_driver | vdd | tri-state driver, vref or vss onto bit 9's or bit 8's bottom plates; the pull-down is an sg13_lv switch over an sg13_hv NMOS, so it barely leaks while the input tracks |
+| bp_driver_small | vdd | the same for bits 7 to 0 and the dummy, a fifth of the size, so the drivers hold against the 1.0 V rail from a vdd of about 0.95 V |
+| drive_enable | vdd | enables a side's eleven drivers only once input_tg's gate is off and its complement is high (break before make), so a missing vdda keeps them off |
+| vref_switch | vdda | sg13_hv NMOS from the vref pin to one side's driver rail, open until vdd_ok |
+| input_tg | vdda | sg13_hv NMOS from the input to one bottom plate; no PMOS, so an input meets no well on vdda |
 | top_switch | vdda | sg13_hv NMOS from vcm to the top plate |
 | preamp | vdda | 32 + 32 npn13G2 units, sg13_hv cascodes, rppd loads, an 8 uA tail steered between the pair and a dump device that parks the tail node just below its running level, equalising and output reset switches, keep-alive sinks, and a settle timer that holds the pair at balance for about 10 ns after each falling clock edge |
 | latch | vdda | sg13_hv StrongARM with a current-limited tail and a done output |
 | down_shifter | vdda to vdd | dec_p and dec_n, both 1 in reset, one falls on a decision |
-| up_shifter | vdd to vdda | four of them (smp_top, smp_in, pre_en, lat), with leakers that hold the tracking state without vdd, and a fifth with its input on vdd that gives vdd_ok |
+| up_shifter | vdd to vdda | four of them (smp_top, smp_in, pre_en, lat), with leakers that hold the tracking state without vdd, and a fifth with its input on vdd that says vdd is present |
+| vdd_watch | vdda | self-biased comparator of vdd against vref, ANDed with the fifth up_shifter: vdd_ok rises about 25 mV above vref and falls near vref, slowly on and quickly off |
 | bias | vdda | ibias mirror, a 2 uA diode leg with its own decoupling capacitor for each consumer (tail, settle timer ramp, latch limiter, keep-alive sinks and clk_watch), and a cascode gate referred to vcm |
 | clk_watch | vdd | two timing capacitors, one for each clock phase, discharged by sinks from the keep-alive bias leg; clk_lost rises after about 440 ns without an edge |
-| sar_ctrl | vdd | SystemVerilog sequencer, 12 clocks a conversion, serial test mode; clk_lost resets the sequencer alone |
+| sar_ctrl | vdd | SystemVerilog sequencer, 12 clocks a conversion, serial test mode; rst_n and clk_lost assert at once and release through two flops, and clk_lost resets the sequencer alone |
 
-Leaf cells are xschem schematics in xschem/, each device with a note on its size. The sheets are written by the scripts in xschem/draw (`make schematics`), so a change goes into the script, and the build netlists them with xschem. The levels above them (comparator_core, cdac, rolsar_analog) are hand-written SPICE in netlist/, and the logic is rtl/sar_ctrl.sv.
+Leaf cells are xschem schematics in xschem/, drawn as wired circuits with a note on each device's size, and the build netlists them with xschem. Repeated npn13G2 units are vector instances (QP[32:1], QN[32:1]), which netlist as separate devices with their own mismatch draws. The levels above them (comparator_core, cdac, rolsar_analog) are hand-written SPICE in netlist/, and the logic is rtl/sar_ctrl.sv.
 
 ## Results
 
@@ -142,7 +144,6 @@ The project needs ngspice 45 with XSPICE and vlnggen, xschem, Verilator, Icarus 
 |---|---|
 | `make convert` | builds the netlists and the logic model, converts the eight inputs at the typical corner and prints their codes |
 | `make test` | builds everything from source and runs the tests |
-| `make schematics` | writes the leaf schematics again from xschem/draw |
 | `make plot` | one conversion at tt drawn into doc/plots/conversion_tt.png |
 | `make plot-duty` | one conversion at 60% duty and ff_hot drawn into doc/plots/conversion_duty60_ff_hot.png |
 | `make thresholds` | inputs 0.25 LSB either side of the thresholds of codes 256 and 768, every corner (outside CI) |
