@@ -5,7 +5,7 @@ rolsar is a 10-bit, 1 MS/s differential SAR ADC hard macro on IHP SG13G2 for the
 
 Full scale is 2.0 V peak-to-peak differential around a 0.5 V input common mode, from a 1.0 V reference, so one LSB is 1.953 mV. The output code is offset binary, 511 at zero input, and an over-range input gives 0 or 1023.
 
-Each figure below names its source: the Python model, the schematic, or the extracted comparator core (the rest of the converter is simulated from its schematics). Unless another run is named, the figures come from one run of .ci/run on a clean clone of commit af2e2dc, that is `make test` and `signoff run` on signoff/rolsar.toml and signoff/comparator_core.toml (2776 s on eight cores).
+Each figure below names its source: the Python model, the schematic, or the extracted comparator core (the rest of the converter is simulated from its schematics). Unless another run is named, the figures come from one run of .ci/run on a clean clone of commit ca72401, that is `make test` and `signoff run` on signoff/rolsar.toml and signoff/comparator_core.toml (2736 s on eight cores).
 
 Pins
 ----
@@ -81,7 +81,7 @@ Operating conditions
    * - Clock
      - 12 MHz, 40 to 60% duty, running continuously during a conversion
    * - Lowest clock
-     - clk_watch resets the sequencer to tracking when the clock stays in one phase for 409.6 to 430.7 ns at the three corners (clk_watch rows in the clean-clone CI run of af2e2dc) and for 368 ns at the fastest crossing (doc/crossings.rst), so each phase must stay shorter than 368 ns. At 50% duty that is a clock of at least 1.4 MHz. A slower or stopped clock is safe but converts nothing.
+     - clk_watch resets the sequencer to tracking when the clock stays in one phase for 409.6 to 430.7 ns at the three corners (clk_watch rows in the clean-clone CI run of ca72401) and for 341 ns at the fastest crossing (the clock_stop bench at ff_hot_low_supply, doc/crossings.rst), so each phase must stay shorter than 341 ns. At 50% duty that is a clock of at least 1.47 MHz. A slower or stopped clock is safe but converts nothing.
    * - vref load
      - the DAC's switching charge, by estimate at most C_a vref = 6.5 pC a side per conversion (about 13 uA at 1 MS/s), not simulated as a figure
    * - Input
@@ -140,8 +140,8 @@ Limits are the specification's, unless the row is marked as a project row. Typic
      - converter
    * - Gain at firing of the last two bits over the noise bench's gain (project row)
      - at least 0.8
-     - 1.178
-     - 1.152 (ss_cold)
+     - 1.177
+     - 1.151 (ss_cold)
      - extracted core
      - converter
    * - Comparator input-referred noise at the last bit's firing, estimate from .noise
@@ -170,7 +170,7 @@ Limits are the specification's, unless the row is marked as a project row. Typic
      - vce
    * - SNDR at -1 dBFS, worst of 10 mismatch draws
      - 58 dB (stretch 60 dB)
-     - 60.51 dB
+     - 60.47 dB
      - 60.47 dB (ff_hot)
      - model
      - model
@@ -189,13 +189,13 @@ Limits are the specification's, unless the row is marked as a project row. Typic
    * - INL, DNL of the worst mismatch draw
      -
      - 0.34, 0.31 LSB
-     - 0.34, 0.31 LSB (ff_hot)
+     - 0.34, 0.31 LSB (tt)
      - model
      - model
    * - Power from both supplies at 1 MS/s
      - 1 mW (project row 300 uW at tt)
-     - 207.2 uW
-     - 262.6 uW (ff_hot)
+     - 208.1 uW
+     - 263.0 uW (ff_hot)
      - extracted core
      - converter
    * - Test mode, correct decisions 2 LSB either side of four codes
@@ -212,7 +212,7 @@ Limits are the specification's, unless the row is marked as a project row. Typic
      - testmode
    * - Reverse Vbe in those frames (project row)
      - 1.5 V
-     - 1.314 V
+     - 1.315 V
      - 1.354 V (ff_hot)
      - extracted core
      - testmode
@@ -230,14 +230,50 @@ Limits are the specification's, unless the row is marked as a project row. Typic
      - clock_return
    * - Current from vref / into an input with vdd absent (project rows)
      - 1 uA
-     - 0.00001 / 0.002 uA
-     - 0.015 / 0.048 uA (ff_hot)
+     - 0.0019 / 0.064 uA
+     - 0.016 / 0.072 uA (ff_hot)
      - extracted core
      - power_up
+   * - Current from vref / into an input with vdda absent, every pin at 0.3 V, tracking and converting (project rows)
+     - 1 uA
+     - 0.00005 / 0.00002 uA
+     - 0.0015 / 0.0021 uA (ff_hot)
+     - extracted core
+     - power_up
+   * - Current into vinp held at 1.0 V with vdda absent (project row)
+     - 1 uA
+     - 0.00002 uA
+     - 0.0025 uA (ff_hot)
+     - extracted core
+     - power_up
+   * - Largest current from vref / into an input through either supply's rise and fall and a vdd brown-out to 0.7 V, 5 us meter (project rows)
+     - 1 uA
+     - 0.47 / 0.48 uA
+     - 0.94 uA (ff_hot) / 0.52 uA (ss_cold)
+     - extracted core
+     - power_up
+   * - vdd at which vdd_ok rises, lowest / highest (project rows)
+     - at least 0.9 V / at most 1.05 V
+     - 1.026 / 1.028 V
+     - 1.021 V (ss_cold) / 1.035 V (ff_hot)
+     - extracted core
+     - power_up
+   * - vdd at which vdd_ok falls in a brown-out, lowest (project row)
+     - at least 0.9 V
+     - 0.997 V
+     - 0.997 V (ss_cold)
+     - extracted core
+     - power_up
+   * - First conversion after vdd dips to 0.7 V mid-conversion, read 3 us after the dip (project row)
+     - 0 LSB
+     - 0
+     - (tt only)
+     - extracted core
+     - brown_out
    * - Break before make, input_tg off to the first driver gate (project row)
      - 0.5 ns
-     - 1.08 ns
-     - 0.98 ns (ff_hot)
+     - 1.15 ns
+     - 1.01 ns (ff_hot, vdda 3.63 V)
      - schematic
      - converter, shifter
    * - clk_watch trip time (project rows)
@@ -268,7 +304,7 @@ Area
      - 966.5 fF
      - signoff's comparator_core.wiring_fF
    * - sar_ctrl, placed and routed
-     - 4269 um^2 of cells (308 cells), die 139.2 x 142.4 um
+     - 4385 um^2 of cells (294 cells)
      - the OpenROAD flow
    * - Two capacitor arrays, 1025 units of 2 x 2 um a side
      - about 21000 um^2 at a 3.2 um unit pitch
@@ -280,7 +316,7 @@ Area
 Timing
 ------
 
-A conversion takes 12 clocks (1 us at 12 MHz). The falling edge that registers bit 0 (f11) closes top_switch and input_tg, so the bottom plates track the input for 125 ns. The rising edge r1 opens top_switch, which is the sampling instant. input_tg opens at f1, and the drivers are enabled only after both its gates are off. Each bit's DAC step comes at a falling edge, the preamplifier is held at balance for about 12 ns (tt, extracted core, the same at every bit within 1 ns) while the DAC settles, then integrates until the latch fires at the next rising edge (r2 to r11). The low phase holds the settling and the integration, so at 60% duty the pair integrates for about 21 ns, and at 40% duty for about 38 ns. While the preamplifier is held, its tail current flows through a dump device whose gate is at vcm, so the tail node stays just below its running level and the pair conducts as soon as it is released. The decision is registered at the following falling edge, and dout and valid change at f11.
+A conversion takes 12 clocks (1 us at 12 MHz). The falling edge that registers bit 0 (f11) closes top_switch and input_tg, so the bottom plates track the input for 125 ns. The rising edge r1 opens top_switch, which is the sampling instant. input_tg opens at f1, and the drivers are enabled only after its gate is off. Each bit's DAC step comes at a falling edge, the preamplifier is held at balance for about 12 ns (tt, extracted core, the same at every bit within 1 ns) while the DAC settles, then integrates until the latch fires at the next rising edge (r2 to r11). The low phase holds the settling and the integration, so at 60% duty the pair integrates for about 21 ns, and at 40% duty for about 38 ns. While the preamplifier is held, its tail current flows through a dump device whose gate is at vcm, so the tail node stays just below its running level and the pair conducts as soon as it is released. The decision is registered at the following falling edge, and dout and valid change at f11.
 
 In test mode (test_en high) test_sdi shifts into a 10-bit register on rising edges while test_shift is high. The register resets to 512. At f1 of every frame it is applied to the DAC, the latch fires once at r2, and test_cmp holds the decision from f2 until the next frame. top_switch closes at f2 and input_tg at f3, so the top plates are clamped before the bottom plates return to the input. test_cmp is 1 when vinp - vinn lies above the code's threshold T(D) = vref (2D - 1023)/1024.
 

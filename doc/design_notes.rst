@@ -154,7 +154,7 @@ Power order, supply ramps and the leaf sheets
 These notes come from the round of work on either power-up order, the supply ramps, the synchronised reset release and the leaf schematics drawn as wired sheets. Figures before a fix come from hand-run decks or `signoff sim` runs on the earlier netlists at the corner named.
 
 Drivers enabled with vdda absent
-   With vdd up and vdda at 0 V, drive_enable's inverter on input_tg's PMOS gate ran on vdda, so it read the dead rail as an open switch and enabled the drivers, and a full-scale input forward-biased the input_tg PMOS well into the vdda rail (148 uA at tt while tracking, in the review's operating points). The inverter now runs on vdd, so a low tg_p reads as closed and the drivers stay off until vdda is up and the shifter has opened the switch. input_tg lost its PMOS, which conducted only above about 1.3 V, far above the 1.0 V input, so no input meets a well on vdda. With every pin at 0.3 V the inputs then draw 21 pA and vref 51 pA at tt, tracking and converting (power_up bench).
+   With vdd up and vdda at 0 V, drive_enable's inverter on input_tg's PMOS gate ran on vdda, so it read the dead rail as an open switch and enabled the drivers, and a full-scale input forward-biased the input_tg PMOS well into the vdda rail (148 uA at tt while tracking, in the review's operating points). The inverter now runs on vdd, so a low tg_p reads as closed and the drivers stay off until vdda is up and the shifter has opened the switch. input_tg lost its PMOS, which conducted only above about 1.3 V, far above the 1.0 V input, so no input meets a well on vdda. With every pin at 0.3 V the inputs then draw 16 pA and vref 51 pA at tt, tracking and converting, and 2.1 nA and 1.5 nA at ff_hot (power_up bench).
 
 Drivers leaking from vref while vdd is low
    A DC sweep of vdd with 22 disabled bp_drivers (24 um / 0.13 um PMOS, vref 1.0 V, plates at 0 V) gave 5.5 uA at vdd = 1.0 V and 1.2 uA at 1.08 V at ff_hot, so no threshold inside the operating range could keep vref under 1 uA through a ramp. Bits 9 and 8 now have 30 um / 0.18 um PMOS (the same on-resistance, a third of the leakage), and bits 7 to 0 and the dummy a bp_driver_small with 6 um / 0.18 um PMOS and a 6 um over 20 um NMOS stack, about 0.5 ns on bit 7. One side's eleven drivers then leak 0.66 uA at vdd = 0.98 V and 0.44 uA at 1.0 V at ff_hot.
@@ -176,6 +176,12 @@ Stalls as a supply reaches 0 V
 
 Reset synchroniser and the first frame
    With rst_n and clk_lost released through two-flop synchronisers, the first converter deck read code 0 for the centre of code 594, with nine firings instead of ten. clk_lost is high at the operating point and falls about 17 ns after the first rising clock edge, so the sequencer was released one period later than the benches assumed. The decks now start frame 0 at rising edge 2 and release rst_n at 5 ns, which makes every whole-converter deck one period (83.3 ns) longer.
+
+Code 12 at 125 C with the slow HBT
+   In the crossings run of ca72401 the centre of code 12 converted to 13 at tt_hot_slow_hbt, at 50% and at 60% duty, while 594 and 1012 converted exactly there and all six centres did at ff_hot_low_supply. Base charge and the drivers' leakage while tracking both move a sample near zero scale upwards at 125 C. It meets the DC row's 1 LSB but not the 0 LSB of the duty_limits row, which CI judges at the three corners only. It is not fixed, and doc/crossings.rst records it.
+
+power_up stalls at two crossings
+   The power_up bench still stopped with "timestep too small" in the npn13G2 at ss_cold_fast_passives and tt_hot_slow_hbt, in the vdda-first balanced case, as the reference switches opened in the brown-out. The bench gives no figure for a case that stops short, so those figures are missing at those crossings. At the three sign-off corners every case ran in CI.
 
 Global rails in the wired sheets
    The first wired preamp used xschem's vdd and gnd symbols for the rails, and its netlist gained ``.GLOBAL vdd`` and ``.GLOBAL vss``, which would have joined every subcircuit's supply by name, whatever its ports. The rails are plain wires ending in an iopin or a lab_pin.

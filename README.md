@@ -40,7 +40,7 @@ Leaf cells are xschem schematics in xschem/, drawn as wired circuits with a note
 
 ## Results
 
-Each figure names its source: the Python model, the schematic, or the drawn and extracted comparator core (comparator_core is drawn in Magic; the rest of the converter is simulated from its schematics). Unless another run is named, the figures come from one run of .ci/run on a clean clone of commit af2e2dc, with HOME empty: `signoff run` ended SIGNOFF PASS on signoff/comparator_core.toml and SIGNOFF OPEN on signoff/rolsar.toml, where the one failing row, noise_margin, is on the pending list. Its spec check took 2415 s, and the whole run 2776 s on eight cores. Its tables are build/signoff/*/spec/table.md. doc/datasheet.rst carries the same figures with their operating conditions.
+Each figure names its source: the Python model, the schematic, or the drawn and extracted comparator core (comparator_core is drawn in Magic; the rest of the converter is simulated from its schematics). Unless another run is named, the figures come from one run of .ci/run on a clean clone of commit ca72401, with HOME empty: `signoff run` ended SIGNOFF PASS on signoff/comparator_core.toml and SIGNOFF OPEN on signoff/rolsar.toml, where the one failing row, noise_margin, is on the pending list. Its spec check took 2414 s, and the whole run 2736 s on eight cores. Its tables are build/signoff/*/spec/table.md. doc/datasheet.rst carries the same figures with their operating conditions.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -49,43 +49,54 @@ Each figure names its source: the Python model, the schematic, or the drawn and 
 | Inputs 0.25 LSB either side of the threshold of code 512, wrong codes (project row) | 0 | 0 | 0 | 0 | extracted | converter |
 | Inputs 0.25 LSB either side of the thresholds of codes 595 and 13, wrong codes (project row) | 0 | 0 | 0 | 0 | extracted | converter |
 | Centres of codes 12, 594 and 1012 at 40% and at 60% duty, worst error (project row) | 0 LSB | 0 | 0 | 0 | extracted | converter |
-| Gain at firing of the last two bits at 40, 50 and 60% duty, least, over the noise bench's gain (project row) | at least 0.8 | 8.95 / 7.60 = 1.178 | 11.70 / 10.15 = 1.152 | 6.42 / 5.37 = 1.195 | extracted | converter |
-| Largest change of the tail current while the pair conducts, one conversion at 40, 50 and 60% duty (project row) | 2% | 0.71 | 0.81 | 0.65 | extracted | converter |
-| Spread of the settle timer's release over the ten bits (project row) | 1 ns | 0.51 | 0.43 | 0.59 | extracted | converter |
-| Power from both supplies at 1 MS/s (spec 1000 uW; project row 300 uW at tt) | 1000 uW, 300 uW | 207.2 | 164.5 | 262.6 | extracted | converter |
+| Gain at firing of the last two bits at 40, 50 and 60% duty, least, over the noise bench's gain (project row) | at least 0.8 | 8.94 / 7.60 = 1.177 | 11.68 / 10.15 = 1.151 | 6.37 / 5.37 = 1.185 | extracted | converter |
+| Largest change of the tail current while the pair conducts, one conversion at 40, 50 and 60% duty (project row) | 2% | 0.69 | 0.82 | 0.66 | extracted | converter |
+| Spread of the settle timer's release over the ten bits (project row) | 1 ns | 0.51 | 0.42 | 0.60 | extracted | converter |
+| Power from both supplies at 1 MS/s (spec 1000 uW; project row 300 uW at tt) | 1000 uW, 300 uW | 208.1 | 165.3 | 263.0 | extracted | converter |
 | Comparator input-referred noise at the last bit's firing, worse duty limit (estimate from .noise) | 200 uV, stretch 100 | 85.7 | 64.3 | 123.0 | extracted | noise |
 | The same against the project's margin row, **unmet, pending** | 80 uV | 85.7 | 64.3 | 123.0 | extracted | noise |
 | Comparator offset sigma at the last firing, worse duty limit, 30 samples, untrimmed | 1.5 mV | 0.89 | 0.69 | 1.23 | extracted | offset |
 | Decision time at 1 mV | 8 ns | 3.62 | 3.71 | 3.95 | extracted | decide |
 | The core's own decision time (comparator_core.toml, project row) | 8 ns | 3.74 | 3.78 | 4.12 | extracted | decide_core |
 | Largest npn13G2 Vce | 1.5 V | 0.989 | 1.031 | 0.824 | extracted | vce |
-| SNDR at -1 dBFS, worst of 10 mismatch draws | 58 dB, stretch 60 | 60.51 | 60.58 | 60.47 | model | model |
+| SNDR at -1 dBFS, worst of 10 mismatch draws | 58 dB, stretch 60 | 60.47 | 60.57 | 60.47 | model | model |
 | Model against transistors, eight inputs (model_agreement 1 LSB; model_exact, project row, 0) | 1 LSB, 0 | 0 | 0 | 0 | model, extracted | converter |
-| Tester on the model: largest weight error / offset error | | 0.018 LSB / 0.007 mV | 0.016 LSB / 0.003 mV | 0.054 LSB / 0.007 mV | model | model |
+| Tester on the model: largest weight error / offset error | | 0.017 LSB / 0.004 mV | 0.017 LSB / 0.001 mV | 0.039 LSB / 0.007 mV | model | model |
 | Test mode, correct decisions of 8 | 8 | 8 | 8 | 8 | extracted | testmode |
 | Codes 0 and 1023 against the opposite full-scale input (project row) | 2 | 2 | 2 | 2 | extracted | testmode |
-| Largest reverse Vbe in those frames (project row) | 1.5 V | 1.314 | 1.208 | 1.354 | extracted | testmode |
+| Largest reverse Vbe in those frames (project row) | 1.5 V | 1.315 | 1.209 | 1.354 | extracted | testmode |
 | Vce with the clock stopped 3 ms in either phase (project row) | 1.5 V | 1.001 | 1.034 | 0.837 | extracted | clock_stop |
 | First conversion after a 1.5 us stop in either phase, error (project row) | 1 LSB | 0 | | | extracted | clock_return |
-| Current from vref / into an input while vdd is absent (project rows) | 1 uA | 0.00001 / 0.002 | 0.00000002 / 0.0003 | 0.015 / 0.048 | extracted | power_up |
-| Break before make, input_tg off to the first driver gate (project row) | at least 0.5 ns | 1.08 | 1.49 | 0.98 | schematic | converter |
-| The same at vdda 2.97 / 3.63 V (project row) | at least 0.5 ns | 1.16 / 1.10 | 1.56 / 1.51 | 1.08 / 1.01 | schematic | shifter |
-| Level-shifter delay, vdda 2.97 / 3.63 V (project row) | 5 ns | 1.95 / 1.68 | 2.02 / 1.85 | 2.15 / 1.82 | schematic | shifter |
-| MSB driver time constant, through the vref_switch (project row) | 1.2 ns | 0.58 | 0.69 | 0.47 | schematic | driver |
+| Current from vref / into an input while vdd is absent (project rows) | 1 uA | 0.0019 / 0.064 | 0.0019 / 0.070 | 0.016 / 0.072 | extracted | power_up |
+| Current from vref / into an input while vdda is absent, every pin at 0.3 V, tracking and converting (project rows) | 1 uA | 0.00005 / 0.00002 | 0.00004 / 0.000009 | 0.0015 / 0.0021 | extracted | power_up |
+| Current into vinp held at 1.0 V while vdda is absent (project row) | 1 uA | 0.00002 | 0.000009 | 0.0025 | extracted | power_up |
+| Largest current from vref / into an input through either supply's rise and fall and a brown-out of vdd to 0.7 V, 5 us meter (project rows) | 1 uA | 0.47 / 0.48 | 0.34 / 0.52 | 0.94 / 0.42 | extracted | power_up |
+| vdd at which vdd_ok rises, lowest / highest (project rows) | at least 0.9 V / at most 1.05 V | 1.026 / 1.028 | 1.021 / 1.023 | 1.032 / 1.035 | extracted | power_up |
+| vdd at which vdd_ok falls in a brown-out (project row) | at least 0.9 V | 0.997 | 0.997 | 0.997 | extracted | power_up |
+| First conversion after a vdd dip to 0.7 V mid-conversion, read 3 us after the dip, error (project row) | 0 LSB | 0 | | | extracted | brown_out |
+| Break before make, input_tg off to the first driver gate (project row) | at least 0.5 ns | 1.15 | 1.55 | 1.02 | schematic | converter |
+| The same at vdda 2.97 / 3.63 V (project row) | at least 0.5 ns | 1.32 / 1.05 | 1.61 / 1.35 | 1.30 / 1.01 | schematic | shifter |
+| Level-shifter delay, vdda 2.97 / 3.63 V (project row) | 5 ns | 1.92 / 1.65 | 1.99 / 1.83 | 2.12 / 1.79 | schematic | shifter |
+| MSB driver time constant, through the vref_switch (project row) | 1.2 ns | 0.63 | 0.70 | 0.55 | schematic | driver |
 | vref_switch on-resistance at 1.0 V (project row) | 10 ohm | 6.25 | 6.48 | 7.04 | schematic | driver |
-| Time from top_switch opening to input_tg opening (project row) | at least 20 ns | 33.5 | 33.6 | 33.5 | schematic | converter |
+| Time from top_switch opening to input_tg opening (project row) | at least 20 ns | 33.6 | 33.6 | 33.5 | schematic | converter |
 | clk_watch trip time, clock stopped low / high (project rows) | 200 to 1000 ns | 423 / 423 | 431 / 431 | 410 / 410 | schematic | clk_watch |
 | clk_watch false trips at 12 MHz, 40% and 60% duty (project row) | 0 | 0 | 0 | 0 | schematic | clk_watch |
 | clk_watch supply current (project row) | 1 uA | 0.25 | 0.22 | 0.36 | schematic | clk_watch |
 | clk_watch sink over reset-switch leakage (project row) | at least 10 | 35154 | 118203 | 978 | schematic | clk_watch |
 | Logic bench failures | 0 | 0 | | | RTL | logic |
 | Outputs unknown after reset (Icarus) | 0 | 0 | | | RTL | reset |
-| Flow: route violations / worst setup / worst hold slack, slow and fast corners, 5% derate | 0 / at least 0 / at least 0 ns | 0 / 15.44 / 0.15 | | | OpenROAD | flow |
-| CI wall time on a clean clone, eight cores (project target) **unmet, pending** | 1800 s | 2776 s | | | | .ci/run |
+| Flow: route violations / worst setup / worst hold slack, slow and fast corners, 5% derate | 0 / at least 0 / at least 0 ns | 0 / 15.62 / 0.11 | | | OpenROAD | flow |
+| Flow: worst recovery / removal slack of the asynchronous resets (project rows) | at least 0 ns | 39.84 / 0.18 | | | OpenROAD | flow |
+| CI wall time on a clean clone, eight cores (project target) **unmet, pending** | 1800 s | 2736 s | | | | .ci/run |
 
-Rows judged at tt alone (power_margin, clock_return, and the logic and flow rows) print their other corners' figures in the same run where a bench makes them. The converter bench runs 22 decks a corner: the eight code centres, the two carry cases, inputs 0.25 LSB either side of the thresholds of codes 512, 595 and 13 at 50% duty, and the centres of codes 12, 594 and 1012 at 40% and at 60% duty. Every one of them converted to its own code at every corner in this run. The gain at firing is the preamplifier's output difference over its input at the instant the latch fires, printed for every bit of the code-594 conversions; the last two bits' least is set against the gain through which the noise bench refers its noise, taken by the converter bench from the noise bench's own deck.
+Rows judged at tt alone (power_margin, clock_return, brown_out, and the logic and flow rows) print their other corners' figures in the same run where a bench makes them. The converter bench runs 22 decks a corner: the eight code centres, the two carry cases, inputs 0.25 LSB either side of the thresholds of codes 512, 595 and 13 at 50% duty, and the centres of codes 12, 594 and 1012 at 40% and at 60% duty. Every one of them converted to its own code at every corner in this run. The gain at firing is the preamplifier's output difference over its input at the instant the latch fires, printed for every bit of the code-594 conversions; the last two bits' least is set against the gain through which the noise bench refers its noise, taken by the converter bench from the noise bench's own deck.
 
 The noise and offset benches run a sequence of ten firings for the centre of code 12 at 40% and at 60% duty and take the last firing, the worse duty counting. The noise figure refers the preamplifier's settled output noise and the latch's input noise (the extracted core held in its integration phase) through the gain at that firing, and it is an estimate from .noise, since ngspice's devices are silent in a transient. It is over the project's 80 uV row at tt and ff_hot, and over the 100 uV stretch at ff_hot; the design notes record three attempts. The offset figures are the sigma of 30 seeded mismatch samples a corner; the mean of the same 30 printed samples, taken from the run's logs, is -0.18 mV at tt, -0.18 mV at ss_cold and -0.15 mV at ff_hot (the offset bench prints each sample's figure, and the mean is not one of the bench's rows). Power counts the transistor supplies of the analog blocks and the kit cells that buffer the logic, but not sar_ctrl itself, which is co-simulated. The SNDR row takes its parameters from short decks at the same corner (bit weights, top-plate capacitance, comparator noise and offset, driver time constant, settling time, base current, on-time and the input pins' leakage through the 1 kohm source) and the kit's cap_cmim mismatch in ten seeded draws.
+
+### Power in either order
+
+vdd and vdda may come up and go down in either order. The power_up bench runs four cases at every corner: vdda first with balanced and with full-scale inputs (vdd absent, then vdd's rise, a brown-out to 0.7 V and back, vdd falling and vdda falling), and vdd first with every pin at 0.3 V and with vinp held at 1.0 V (vdda absent while the converter tracks and while it converts, then vdda's rise, and every supply falling). With vdda absent the drivers stay off, since drive_enable senses input_tg's gate on vdd, and input_tg has no PMOS whose well an input could forward-bias. vdd_ok comes from vdd_watch, which compares vdd with vref: it rises at 1.021 to 1.035 V and falls at 0.997 V, where the bit-sized drivers hold against the 1.0 V rail. The currents through the ramps are read through a 5 us meter, since each reference-switch edge moves about 1 to 2 pC through the switch's own capacitance (peaks of about 40 uA for some nanoseconds, printed by the bench); the largest is 0.94 uA from vref at ff_hot, as vdd falls through vdd_ok's threshold. The brown_out bench dips vdd to 0.7 V for 1 us in mid-conversion at tt; vdd_ok is back at 90% of vdda 2.3 us after the dip, and the first frame that starts 3 us after it converts the centre of code 594 exactly.
 
 ### The drawn core
 
@@ -112,13 +123,13 @@ The tester's procedure recovers the model's ten weights and its offset by forced
 
 ### Logic
 
-sar_ctrl passes its self-checking bench (128758 checks over 458 conversions, 116 test decisions and 36 clock parks) and the Icarus reset test. The stock OpenROAD flow places and routes it in 4269 um^2 of cells (308 cells) on a 139.2 x 142.4 um die.
+sar_ctrl passes its self-checking bench (132578 checks over 459 conversions, 116 test decisions, 36 clock parks and 16 releases of rst_n or clk_lost from 1 ns to 1 ps either side of a rising clock edge, each followed by a whole frame) and the Icarus reset test. rst_n and clk_lost assert the resets at once and release them through two flops, and the flow times recovery and removal. The stock OpenROAD flow places and routes it in 4385 um^2 of cells (294 cells).
 
 ### Crossings and CPU
 
-Each block's shortest bench was also run once at five crossings that the corners leave out (slow and cold with fast passives, fast and hot with slow passives, fast and hot at the lowest supplies, 125 C with the slow HBT, and ss at -40 C with vdda 3.63 V), on the first release's schematic core. Every row held there, and doc/crossings.rst gives the figures and what was not run. The crossings have not been run again on the present circuit (parked tail, bias legs, stacked driver pull-downs). Inputs 0.25 LSB either side of the thresholds of codes 256 and 768 also convert to their own codes at all three corners (`make thresholds`, on the netlists of commit d32f5f0).
+Each block's shortest bench was also run once at five crossings that the corners leave out (slow and cold with fast passives, fast and hot with slow passives, fast and hot at the lowest supplies, 125 C with the slow HBT, and ss at -40 C with vdda 3.63 V), on the extracted core at commit ca72401 (`make crossings`), with the converter's centres of codes 12, 594 and 1012 at 50% and 60% duty at two of them. doc/crossings.rst gives the figures and what did not run. Every row that ran held there, except that at 125 C with the slow HBT the centre of code 12 converts to 13 (within the DC row's 1 LSB, but not the duty_limits row's 0 LSB, which CI holds at the three corners), and the noise at the last firing reaches 164 uV (under 200 uV, over the stretch). The power_up bench stopped short in one case at two crossings. Inputs 0.25 LSB either side of the thresholds of codes 256 and 768 also convert to their own codes at all three corners (`make thresholds`, on the netlists of commit d32f5f0).
 
-The converter bench prints cpu_s_per_us, the mean analysis time of its decks divided by the simulated time. One simulated microsecond of the whole converter costs about 39 CPU seconds when the decks have the cores nearly to themselves (`signoff sim signoff/rolsar.toml converter --corner tt,ss_cold,ff_hot` on commit 3c9fce4, before the core was drawn), and 169 to 175 s in the CI run above, where three corners of 22 decks (two at a time for each corner) shared the eight cores with the other benches; eleven ngspice processes were running at once when counted during the converter decks of an earlier clean-clone run of the same decks (commit 51a9437). The project's target of 30 minutes for the whole CI run is not met (2776 s), and it stays on the pending list: the converter's 66 conversion decks alone take about 140 CPU-minutes of analysis, more than half of what eight cores give in 30 minutes.
+The converter bench prints cpu_s_per_us, the mean analysis time of its decks divided by the simulated time. One simulated microsecond of the whole converter costs about 39 CPU seconds when the decks have the cores nearly to themselves (`signoff sim signoff/rolsar.toml converter --corner tt,ss_cold,ff_hot` on commit 3c9fce4, before the core was drawn), and 134 to 147 s in the CI run above (its converter bench's cpu_s_per_us at the three corners), where three corners of 22 decks (two at a time for each corner) shared the eight cores with the other benches; eleven ngspice processes were running at once when counted during the converter decks of an earlier clean-clone run (commit 51a9437). The project's target of 30 minutes for the whole CI run is not met (2736 s), and it stays on the pending list: the converter's 66 conversion decks alone took 180 CPU-minutes of analysis in that run, three quarters of what eight cores give in 30 minutes.
 
 ## One conversion
 
