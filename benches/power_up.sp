@@ -82,9 +82,9 @@ cmeter_vinn meter_vinn 0 5p
 * CASES
 * vdda first, inputs balanced and at full-scale difference: vdd absent, then
 * its ramp, a brown-out, and vdd falling and vdda falling again. vdd first,
-* every pin inside the ratings for an unpowered vdda (at most 0.3 V), and with
-* vinp held at full scale: vdda absent while the converter tracks and while it
-* converts, then vdda's ramp, and every supply falling again.
+* every pin at 0.3 V, and with vinp and vref held at 1.0 V (an input must not
+* pass vref once vdda is up): vdda absent while the converter tracks and while
+* it converts, then vdda's ramp, and every supply falling again.
 .control
 set num_threads=1
 save i(vvref) i(vvinp) i(vvinn) v(meter_vref) v(meter_vinp) v(meter_vinn) v(vinp) v(vinn) v(vdd) v(vdda)

@@ -90,7 +90,7 @@ Operating conditions
 Supplies in either order
 ------------------------
 
-vdda and vdd may rise and fall in either order. While vdd is absent, the up_shifters' leakers hold the converter tracking and vdd_ok holds the reference switches open. While vdda is absent, drive_enable reads input_tg as closed and keeps every driver off. vdd_ok rises once vdd has passed vref by 20 to 30 mV and falls 20 to 30 mV lower, so the drivers' PMOS hold against the 1.0 V rail whenever the reference reaches them. It rises slowly (about 2 us), which spreads the charge that the reference switches take from vref. After vdd returns from a brown-out, conversions that start 3 us later are exact (brown_out row).
+vdda and vdd may rise and fall in either order. While vdd is absent, the up_shifters' leakers hold the converter tracking and vdd_ok holds the reference switches open. While vdda is absent, drive_enable reads input_tg as closed and keeps every driver off. vdd_ok rises once vdd has passed vref by 21 to 35 mV and falls again at 0.997 V, so the drivers' PMOS hold against the 1.0 V rail whenever the reference reaches them. It rises slowly (about 2 us), which spreads the charge that the reference switches take from vref. After vdd returns from a brown-out, conversions that start 3 us later are exact (brown_out row).
 
 .. list-table:: Ratings while a supply is absent
    :header-rows: 1
@@ -99,11 +99,11 @@ vdda and vdd may rise and fall in either order. While vdd is absent, the up_shif
    * - Condition
      - Rating
    * - vdda absent (at 0 V), vdd up
-     - vref, vcm and ibias at most 0.3 V above vdda, no current into ibias. vinp and vinn up to 1.0 V (full scale) through their 1 kohm sources: no input path reaches a well on vdda.
+     - vcm at most 0.3 V, no current into ibias. vref, vinp and vinn up to 1.0 V, the inputs through their 1 kohm sources: input_tg is open and no input path reaches a well on vdda. The power_up rows take every pin at 0.3 V, and vref and vinp at 1.0 V with vinn at 0 V, while the converter tracks and converts.
    * - vdd absent (at 0 V), vdda up
      - every pin within its normal range
-   * - Any state
-     - vinp and vinn at most 0.3 V above vref, since the drivers' PMOS wells sit on the reference rails
+   * - vdda up
+     - vinp and vinn at most 0.3 V above vref, since the drivers' PMOS wells sit on the reference rails, which input_tg reaches while it tracks
 
 Electrical characteristics
 --------------------------
@@ -240,7 +240,7 @@ Limits are the specification's, unless the row is marked as a project row. Typic
      - 0.0015 / 0.0021 uA (ff_hot)
      - extracted core
      - power_up
-   * - Current into vinp held at 1.0 V with vdda absent (project row)
+   * - Current into vinp held at 1.0 V, vref at 1.0 V, with vdda absent (project row)
      - 1 uA
      - 0.00002 uA
      - 0.0025 uA (ff_hot)

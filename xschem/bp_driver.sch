@@ -10,7 +10,7 @@ of 8u and 4u} 100 -88 0 0 0.25 0.25 {}
 T {1u} 100 32 0 0 0.25 0.25 {}
 T {PULL-UP GATE, NAND2} 300 -470 0 0 0.4 0.4 {}
 T {M3, M4 2u: swing the
-24u switch gate} 960 -408 0 0 0.25 0.25 {}
+30u switch gate} 960 -408 0 0 0.25 0.25 {}
 T {2u series pair} 500 -258 0 0 0.25 0.25 {}
 T {as M5} 500 -138 0 0 0.25 0.25 {}
 T {PULL-DOWN GATE, NOR2} 300 80 0 0 0.4 0.4 {}

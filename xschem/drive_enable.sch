@@ -4,15 +4,15 @@ K {}
 V {}
 S {}
 E {}
-T {The drivers may only turn on once input_tg is open, so en needs the logic's enable and both input_tg gates
-past their off levels. The logic's enable falls first, so release stays fast.} 0 -330 0 0 0.25 0.25 {}
-T {NMOS GATE SENSE} 0 -200 0 0 0.4 0.4 {}
+T {The drivers may only turn on once input_tg is open, so en needs the logic's enable, the switch gate tg_n
+below its off level and its complement tg_p high. The logic's enable falls first, so release stays fast.} 0 -330 0 0 0.25 0.25 {}
+T {GATE SENSE} 0 -200 0 0 0.4 0.4 {}
 T {2u/0.45u hv from vdd: on only once tg_n
 is below about vdd - 0.8 V, past the
-TG NMOS off level} 300 -88 0 0 0.25 0.25 {}
+switch's off level} 300 -88 0 0 0.25 0.25 {}
 T {0.5u/0.45u, weak,
 sets a low threshold} 300 100 0 0 0.25 0.25 {}
-T {PMOS GATE SENSE} 0 230 0 0 0.4 0.4 {}
+T {COMPLEMENT SENSE} 0 230 0 0 0.4 0.4 {}
 T {On vdd, so a missing vdda leaves tg_p low,
 which reads as closed and keeps the drivers
 off. P 2u/0.45u against N 0.5u/2u: falls

@@ -13,8 +13,8 @@ at vdd = vref + 20 to 30 mV. 2u x 2u
 keeps the offset sigma near 1.6 mV} -60 -110 0 0 0.25 0.25 {}
 T {1u/2u joins the vref side while vdd_ok
 is high: vdd_ok falls 20 to 30 mV lower,
-near 1.0 V, where 22 drivers leak well
-under 1 uA at ff_hot} 740 -190 0 0 0.25 0.25 {}
+near 1.0 V, where the 22 drivers
+leak under 1 uA at ff_hot} 740 -190 0 0 0.25 0.25 {}
 T {1u/4u mirror: long L for a
 quiet, well-matched load} 260 110 0 0 0.25 0.25 {}
 T {GAIN} 840 -420 0 0 0.4 0.4 {}
@@ -26,11 +26,12 @@ T {up is vdd_up from the up_shifter on vdd, whose
 leaker holds vdd_ok low while vdd is absent and
 vref may be absent too} 1140 190 0 0 0.25 0.25 {}
 T {OUTPUT} 1360 -420 0 0 0.4 0.4 {}
-T {0.15u/40u: the reference switches
-close over tens of us, so the rails
-charge from vref at well under 1 uA.
-2u down: they open within about
-10 ns once vdd falls} 1440 -160 0 0 0.25 0.25 {}
+T {0.15u/4u up, about 2 us to 90%:
+the rails charge from vref slowly.
+0.3u/1u down, about 100 ns: the
+switches open before the drivers
+stop holding, with a gentler kick
+from their gate charge} 1440 -160 0 0 0.25 0.25 {}
 N 320 -270 320 -220 {lab=tail}
 N 200 -220 320 -220 {lab=tail}
 N 320 -220 500 -220 {lab=tail}
