@@ -40,7 +40,7 @@ Leaf cells are xschem schematics in xschem/, drawn as wired circuits with a note
 
 ## Results
 
-Each figure names its source: the Python model, the schematic, or the drawn and extracted comparator core (comparator_core is drawn in Magic; the rest of the converter is simulated from its schematics). Unless another run is named, the figures come from one run of .ci/run on a clean clone of commit ca72401, with HOME empty: `signoff run` ended SIGNOFF PASS on signoff/comparator_core.toml and SIGNOFF OPEN on signoff/rolsar.toml, where the one failing row, noise_margin, is on the pending list. Its spec check took 2414 s, and the whole run 2736 s on eight cores. Its tables are build/signoff/*/spec/table.md. doc/datasheet.rst carries the same figures with their operating conditions.
+Each figure names its source: the Python model, the schematic, or the drawn and extracted comparator core (comparator_core is drawn in Magic; the rest of the converter is simulated from its schematics). Unless another run is named, the figures come from one run of .ci/run on a clean clone of commit ca72401, with HOME empty: `signoff run` ended SIGNOFF PASS on signoff/comparator_core.toml and SIGNOFF OPEN on signoff/rolsar.toml, where the one failing row, noise_margin, is on the pending list. Its spec check took 2414 s, and the whole run 2736 s on eight cores. A second clean-clone run of 8218a73, whose changes since are documents, sheet notes and one deck comment, gave the same figures in 2553 s. Its tables are build/signoff/*/spec/table.md. doc/datasheet.rst carries the same figures with their operating conditions.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ Each figure names its source: the Python model, the schematic, or the drawn and 
 | Outputs unknown after reset (Icarus) | 0 | 0 | | | RTL | reset |
 | Flow: route violations / worst setup / worst hold slack, slow and fast corners, 5% derate | 0 / at least 0 / at least 0 ns | 0 / 15.62 / 0.11 | | | OpenROAD | flow |
 | Flow: worst recovery / removal slack of the asynchronous resets (project rows) | at least 0 ns | 39.84 / 0.18 | | | OpenROAD | flow |
-| CI wall time on a clean clone, eight cores (project target) **unmet, pending** | 1800 s | 2736 s | | | | .ci/run |
+| CI wall time on a clean clone, eight cores (project target) **unmet, pending** | 1800 s | 2736 s (2553 s on 8218a73) | | | | .ci/run |
 
 Rows judged at tt alone (power_margin, clock_return, brown_out, and the logic and flow rows) print their other corners' figures in the same run where a bench makes them. The converter bench runs 22 decks a corner: the eight code centres, the two carry cases, inputs 0.25 LSB either side of the thresholds of codes 512, 595 and 13 at 50% duty, and the centres of codes 12, 594 and 1012 at 40% and at 60% duty. Every one of them converted to its own code at every corner in this run. The gain at firing is the preamplifier's output difference over its input at the instant the latch fires, printed for every bit of the code-594 conversions; the last two bits' least is set against the gain through which the noise bench refers its noise, taken by the converter bench from the noise bench's own deck.
 
