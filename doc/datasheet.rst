@@ -90,7 +90,7 @@ Operating conditions
 Supplies in either order
 ------------------------
 
-vdda and vdd may rise and fall in either order. While vdd is absent, the up_shifters' leakers hold the converter tracking and vdd_ok holds the reference switches open. While vdda is absent, drive_enable reads input_tg as closed and keeps every driver off. vdd_ok rises once vdd has passed vref by 21 to 35 mV and falls again at 0.997 V, so the drivers' PMOS hold against the 1.0 V rail whenever the reference reaches them. It rises slowly (about 2 us), which spreads the charge that the reference switches take from vref. After vdd returns from a brown-out, conversions that start 3 us later are exact (brown_out row).
+vdda and vdd may rise and fall in either order. While vdd is absent, the up_shifters' leakers hold the converter tracking and vdd_ok holds the reference switches open. While vdda is absent, drive_enable reads input_tg as closed and keeps every driver off. vdd_ok rises once vdd has passed vref by 21 to 35 mV and falls again at 0.997 V, so the drivers' PMOS hold against the 1.0 V rail whenever the reference reaches them. It rises slowly (about 2 us), which spreads the charge that the reference switches take from vref. After vdd returns from a brown-out, conversions that start 3 us later are exact (brown_out row). The frames before that, and the one under way when vdd falls, are wrong, and valid still marks them, since sar_ctrl does not see vdd_ok.
 
 .. list-table:: Ratings while a supply is absent
    :header-rows: 1

@@ -157,7 +157,7 @@ Drivers enabled with vdda absent
    With vdd up and vdda at 0 V, drive_enable's inverter on input_tg's PMOS gate ran on vdda, so it read the dead rail as an open switch and enabled the drivers, and a full-scale input forward-biased the input_tg PMOS well into the vdda rail (148 uA at tt while tracking, in the review's operating points). The inverter now runs on vdd, so a low tg_p reads as closed and the drivers stay off until vdda is up and the shifter has opened the switch. input_tg lost its PMOS, which conducted only above about 1.3 V, far above the 1.0 V input, so no input meets a well on vdda. With every pin at 0.3 V the inputs then draw 16 pA and vref 51 pA at tt, tracking and converting, and 2.1 nA and 1.5 nA at ff_hot (power_up bench).
 
 Drivers leaking from vref while vdd is low
-   A DC sweep of vdd with 22 disabled bp_drivers (24 um / 0.13 um PMOS, vref 1.0 V, plates at 0 V) gave 5.5 uA at vdd = 1.0 V and 1.2 uA at 1.08 V at ff_hot, so no threshold inside the operating range could keep vref under 1 uA through a ramp. Bits 9 and 8 now have 30 um / 0.18 um PMOS (the same on-resistance, a third of the leakage), and bits 7 to 0 and the dummy a bp_driver_small with 6 um / 0.18 um PMOS and a 6 um over 20 um NMOS stack, about 0.5 ns on bit 7. One side's eleven drivers then leak 0.66 uA at vdd = 0.98 V and 0.44 uA at 1.0 V at ff_hot.
+   A DC sweep of vdd with 22 disabled bp_drivers (24 um / 0.13 um PMOS, vref 1.0 V, plates at 0 V) gave 5.5 uA at vdd = 1.0 V and 1.2 uA at 1.08 V at ff_hot, so no threshold inside the operating range could keep vref under 1 uA through a ramp. Bits 9 and 8 now have 30 um / 0.18 um PMOS (the same on-resistance, half the leakage), and bits 7 to 0 and the dummy a bp_driver_small with 6 um / 0.18 um PMOS and a 6 um over 20 um NMOS stack, about 0.5 ns on bit 7. One side's eleven drivers then leak 0.66 uA at vdd = 0.98 V and 0.44 uA at 1.0 V at ff_hot.
 
 vdd_ok from a fixed threshold
    The fifth up_shifter raised vdd_ok at a vdd of 0.63 V at tt, where the drivers' PMOS still conduct. vdd_ok now comes from vdd_watch, a self-biased comparator of vdd against vref with a 5 um / 4 um input pair, ANDed with that up_shifter's output, which still holds it low while vdd is absent. In DC sweeps it rises at 1.019 to 1.029 V and falls at 0.999 to 1.001 V over the three corners.

@@ -215,7 +215,7 @@ The first release was read with a clean-clone CI run, the leaf netlists, the ben
    * - E4
      - medium
      - vdd_ok rose at a vdd of 0.63 to 0.65 V at tt, where the drivers' PMOS still conduct: vref drove 69 uA into vinp at 0.65 V (a DC sweep). At ff_hot 22 drivers leaked 5.5 uA at vdd = 1.0 V, so no fixed threshold could serve.
-     - Bits 9 and 8 have 30 um / 0.18 um PMOS and the other bits a smaller bp_driver_small, for about a fifth of the leakage. vdd_watch compares vdd with vref and raises vdd_ok near 1.03 V and drops it near 1.0 V, with a slow rise and a quick fall.
+     - Bits 9 and 8 have 30 um / 0.18 um PMOS and the other bits a smaller bp_driver_small, for about a sixth of the leakage in all. vdd_watch compares vdd with vref and raises vdd_ok near 1.03 V and drops it near 1.0 V, with a slow rise and a quick fall.
      - power_up rows ramp_vref and ramp_input (vdd and vdda rising and falling in either order and a vdd brown-out to 0.7 V, every corner), vdd_ok_rise, vdd_ok_rise_high and vdd_ok_fall; brown_out row at tt (the first conversion after a dip to 0.7 V).
    * - E5
      - medium

@@ -22,8 +22,9 @@ switch gates} 500 412 0 0 0.25 0.25 {}
 T {as M9} 840 412 0 0 0.25 0.25 {}
 T {OUTPUT SWITCHES} 1100 -300 0 0 0.4 0.4 {}
 T {30u/0.18u: about 120 ohm with vref 1.0 V at
-ss_cold, and a third of the off leakage of 24u/0.13u
-at ff_hot, so the drivers hold from vdd = 0.95 V} 1300 -148 0 0 0.25 0.25 {}
+ss_cold, and half the off leakage of 24u/0.13u at
+ff_hot. With bits 7 to 0 on bp_driver_small, one
+side's drivers leak under 1 uA from vdd = 0.96 V} 1300 -148 0 0 0.25 0.25 {}
 T {24u/0.13u over an 80u/0.45u sg13_hv NMOS: about
 113 ohm at ss_cold. The thick-oxide device cuts the
 off leakage from a bottom plate at full scale while

@@ -16,7 +16,8 @@ T {COMPLEMENT SENSE} 0 230 0 0 0.4 0.4 {}
 T {On vdd, so a missing vdda leaves tg_p low,
 which reads as closed and keeps the drivers
 off. P 2u/0.45u against N 0.5u/2u: falls
-once tg_p passes about 0.8 V} 40 260 0 0 0.25 0.25 {}
+once tg_p passes 0.55 to 0.80 V (DC sweeps,
+ss_cold to ff_hot)} 40 260 0 0 0.25 0.25 {}
 T {as M1} 700 312 0 0 0.25 0.25 {}
 T {as M2} 700 432 0 0 0.25 0.25 {}
 T {wire estimate} 310 515 0 0 0.2 0.2 {}

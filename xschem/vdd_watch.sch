@@ -18,9 +18,10 @@ leak under 1 uA at ff_hot} 740 -190 0 0 0.25 0.25 {}
 T {1u/4u mirror: long L for a
 quiet, well-matched load} 260 110 0 0 0.25 0.25 {}
 T {GAIN} 840 -420 0 0 0.4 0.4 {}
-T {1u/1u against a 0.3u/20u load:
-trips near 0.8 V on a, which
-swings from 0 to the tail level} 940 110 0 0 0.25 0.25 {}
+T {1u/1u against a weak 0.3u/20u load:
+switches once a passes the NMOS
+threshold, well inside its swing
+from 0 V to the tail level} 940 110 0 0 0.25 0.25 {}
 T {AND WITH VDD_UP} 1060 -420 0 0 0.4 0.4 {}
 T {up is vdd_up from the up_shifter on vdd, whose
 leaker holds vdd_ok low while vdd is absent and
