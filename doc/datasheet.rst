@@ -41,7 +41,7 @@ Pins
    * - rst_n
      - in
      - vdd
-     - reset, active low, asserted asynchronously and released through a two-flop synchroniser, so the first conversion samples at the third rising edge after the release
+     - reset, active low, asserted asynchronously and released through a two-flop synchroniser, so the first conversion samples at the third rising edge after the release; held low while vdda rises (Supplies in either order)
    * - test_en, test_shift, test_sdi
      - in
      - vdd
@@ -75,7 +75,7 @@ Operating conditions
    * - vdda
      - 2.97 to 3.63 V
    * - vdd
-     - 1.08 to 1.32 V, in either order with vdda, within the ratings below while a supply is absent
+     - 1.08 to 1.32 V, in either order with vdda, with rst_n low while vdda rises, within the ratings below while a supply is absent
    * - Temperature
      - -40 to 125 C
    * - Clock
@@ -90,7 +90,7 @@ Operating conditions
 Supplies in either order
 ------------------------
 
-vdda and vdd may rise and fall in either order. While vdd is absent, the up_shifters' leakers hold the converter tracking and vdd_ok holds the reference switches open. While vdda is absent, drive_enable reads input_tg as closed and keeps every driver off. vdd_ok rises once vdd has passed vref by 21 to 35 mV and falls again at 0.997 V, so the drivers' PMOS hold against the 1.0 V rail whenever the reference reaches them. It rises slowly (about 2 us), which spreads the charge that the reference switches take from vref. After vdd returns from a brown-out, conversions that start 3 us later are exact (brown_out row). The frames before that, and the one under way when vdd falls, are wrong, and valid still marks them, since sar_ctrl does not see vdd_ok.
+vdda and vdd may rise and fall in either order. Hold rst_n low whenever vdda rises, until vdda, vcm and ibias are at their levels. A frame under way as vdda rises leaves the top plates near 0 V, and npn13G2 Vce then exceeds 1.5 V. The first frame after the release can be wrong while the bias block settles, and valid still marks it. While vdd is absent, the up_shifters' leakers hold the converter tracking and vdd_ok holds the reference switches open. While vdda is absent, drive_enable reads input_tg as closed and keeps every driver off. vdd_ok rises once vdd has passed vref by 21 to 35 mV and falls again at 0.997 V, so the drivers' PMOS hold against the 1.0 V rail whenever the reference reaches them. It rises slowly (about 2 us), which spreads the charge that the reference switches take from vref. After vdd returns from a brown-out, conversions that start 3 us later are exact (brown_out row). The frames before that, and the one under way when vdd falls, are wrong, and valid still marks them, since sar_ctrl does not see vdd_ok.
 
 .. list-table:: Ratings while a supply is absent
    :header-rows: 1

@@ -62,6 +62,11 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - pre_en high with floating top plates (late vdd, a stopped clock, an open reset value) drains the top plates until Vce exceeds 1.5 V.
      - Reset leaves the converter tracking with pre_en low. The up_shifter leakers hold that state without vdd.
      - shifter bench (outputs with vdd absent), the power_up bench and the reset test (no unknown output after reset).
+   * - R10b
+     - high
+     - vdda rising mid-frame, vdd up, rst_n released: the top plates stay near 0 V as vcasc rises, and Vce exceeds 1.5 V.
+     - Hold rst_n low while vdda rises.
+     - Datasheet and README condition; no bench runs it.
    * - R11
      - medium
      - Forced code 0 at full scale holds the top plates at 0.53 and 2.47 V for a whole test frame, reverse-biasing a base-emitter junction by 1.6 to 1.8 V.

@@ -96,7 +96,7 @@ The noise and offset benches run a sequence of ten firings for the centre of cod
 
 ### Power in either order
 
-vdd and vdda may come up and go down in either order. The power_up bench runs four cases at every corner: vdda first with balanced and with full-scale inputs (vdd absent, then vdd's rise, a brown-out to 0.7 V and back, vdd falling and vdda falling), and vdd first with every pin at 0.3 V and with vinp held at 1.0 V (vdda absent while the converter tracks and while it converts, then vdda's rise, and every supply falling). With vdda absent the drivers stay off, since drive_enable senses input_tg's gate on vdd, and input_tg has no PMOS whose well an input could forward-bias. vdd_ok comes from vdd_watch, which compares vdd with vref: it rises at 1.021 to 1.035 V and falls at 0.997 V, where the bit-sized drivers hold against the 1.0 V rail. The currents through the ramps are read through a 5 us meter, since each reference-switch edge moves a few pC through the switch's own capacitance (peaks of 31 to 40 uA for some nanoseconds, printed by the bench); the largest is 0.94 uA from vref at ff_hot, as vdd falls through vdd_ok's threshold. Most of the input figure is the arrays' own displacement current while vcm rises or falls over 20 us (6.5 pF at 75 mV/us), not a path from vref. The brown_out bench dips vdd to 0.7 V for 1 us in mid-conversion at tt; vdd_ok is back at 90% of vdda 2.3 us after the dip, and the first frame that starts 3 us after it converts the centre of code 594 exactly. Frames under way meanwhile are wrong, and valid still marks them, since sar_ctrl does not see vdd_ok.
+vdd and vdda may come up and go down in either order, with rst_n low while vdda rises, until vdda, vcm and ibias are at their levels. The power_up bench runs four cases at every corner: vdda first with balanced and with full-scale inputs (vdd absent, then vdd's rise, a brown-out to 0.7 V and back, vdd falling and vdda falling), and vdd first with every pin at 0.3 V and with vinp held at 1.0 V (vdda absent while the converter tracks and while it converts, then vdda's rise, and every supply falling). With vdda absent the drivers stay off, since drive_enable senses input_tg's gate on vdd, and input_tg has no PMOS whose well an input could forward-bias. vdd_ok comes from vdd_watch, which compares vdd with vref: it rises at 1.021 to 1.035 V and falls at 0.997 V, where the bit-sized drivers hold against the 1.0 V rail. The currents through the ramps are read through a 5 us meter, since each reference-switch edge moves a few pC through the switch's own capacitance (peaks of 31 to 40 uA for some nanoseconds, printed by the bench); the largest is 0.94 uA from vref at ff_hot, as vdd falls through vdd_ok's threshold. Most of the input figure is the arrays' own displacement current while vcm rises or falls over 20 us (6.5 pF at 75 mV/us), not a path from vref. The brown_out bench dips vdd to 0.7 V for 1 us in mid-conversion at tt; vdd_ok is back at 90% of vdda 2.3 us after the dip, and the first frame that starts 3 us after it converts the centre of code 594 exactly. Frames under way meanwhile are wrong, and valid still marks them, since sar_ctrl does not see vdd_ok.
 
 ### The drawn core
 
