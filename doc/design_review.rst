@@ -64,9 +64,9 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - shifter bench (outputs with vdd absent), the power_up bench and the reset test (no unknown output after reset).
    * - R10b
      - high
-     - vdda rising mid-frame, vdd up, rst_n released: the top plates stay near 0 V as vcasc rises, and Vce exceeds 1.5 V.
+     - vdda rising mid-frame, vdd up, rst_n released: top plates stay near 0 V as vcasc rises; Vce exceeds 1.5 V.
      - Hold rst_n low while vdda rises.
-     - Datasheet and README condition; no bench runs it.
+     - Datasheet and README condition; no bench reads Vce while vdda rises.
    * - R11
      - medium
      - Forced code 0 at full scale holds the top plates at 0.53 and 2.47 V for a whole test frame, reverse-biasing a base-emitter junction by 1.6 to 1.8 V.
