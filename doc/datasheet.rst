@@ -337,6 +337,7 @@ What was and was not run
 - Noise is an estimate from .noise, since the devices are silent in a transient.
 - The npn13G2 units run at about 125 nA each, where Vbe is near 0.61 V at 27 C, below the model's stated range (0.65 to 0.96 V) though inside its measured Gummel range (0.3 to 1.04 V).
 - Self-heating is off (selft = 0) on every npn13G2, in the schematic and in the extraction, because at these currents the rise is far below 1 K and the model stalls with it on.
+- The drawn core's DRC is the kit's KLayout deck, which signoff runs. That deck reports the space beside a wide line (M1.e, M1.f, Mn.e and Mn.f) only where the line beside it is narrow, so the tests check those four rules on Metal1 to Metal5 of the core with layout/wide_space.py, and find no place under them.
 - Only comparator_core is drawn. Its extraction has capacitance only, no wire resistance, and the 36 dummy npn13G2, whose terminals all sit on vss, are left out of the copy that the benches simulate. The DAC, switches, shifters, bias and clk_watch are simulated from their schematics with estimated wire loads.
 - sar_ctrl is co-simulated through d_cosim in the converter decks, so its own supply current is not in the power figure.
 - The OpenROAD flow's timing uses one typical RC extraction at both corners, and its GDS had no DRC or LVS beyond the flow's own checks.

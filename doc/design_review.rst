@@ -242,3 +242,23 @@ The first release was read with a clean-clone CI run, the leaf netlists, the ben
      - The datasheet said that every row ran at every corner, and gave a 358 ns trip time that no run made. This table still called the logic bench and the reset test unbuilt, a design note called S3 open, and the README's CI time was not reproduced.
      - The datasheet lists the rows run at tt alone, the lowest clock comes from the clk_watch rows of a named run, and the stale lines are corrected.
      - doc/datasheet.rst, README.md, this table and doc/design_notes.rst.
+
+Space beside wide lines
+-----------------------
+
+A check of the drawn core against the kit's rule M2.e, outside the sign-off, showed the case below, which signoff's DRC had passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - high
+     - In the npn array each near collector line (0.4 um, metal2) ran 0.23 um from the emitter metal2 of the kit's npn13G2 cell (1.85 x 1.555 um), at each of the nine units under it in the eight inner rows: 72 places under M2.e's 0.24 um beside a line wider than 0.39 um. The kit's KLayout deck reports Mn.e only where the line beside the wide one is narrow, so signoff's DRC passed them.
+     - The collector lines are drawn 1.25 and 2.45 um above each unit, 0.28 um from the emitter metal and still 1.2 um apart.
+     - tests/test_wide_space.py: layout/wide_space.py finds no space under M1.e, M1.f, Mn.e or Mn.f on Metal1 to Metal5 of the built core, and finds the 72 places in a copy with the planted fault tests/faults/collector_line_near_emitter.patch. DRC and LVS in signoff/comparator_core.toml.

@@ -114,7 +114,10 @@ set py 6.21
 set nq 10
 set ring_x 2.9 ;# shared substrate ring, from a unit's origin
 set ring_y 3.33
-set col_lines {1.2 2.4} ;# near and far, above the unit
+# Row lines are 0.4 um wide on metal2 and the kit cell's emitter metal2 is 1.85 x 1.555 um,
+# both wider than 0.39 um, so each near line keeps the 0.24 um of M2.e from the emitter:
+# the near collector line is 0.28 um above it and the near base line 0.265 um below.
+set col_lines {1.25 2.45} ;# near and far, above the unit, 1.2 um apart
 set base_lines {1.25 2.05} ;# near and far, below it
 set spine_x -7.6 ;# vss spine on metal2
 

@@ -100,14 +100,14 @@ vdd and vdda may come up and go down in either order, with rst_n low while vdda 
 
 ### The drawn core
 
-comparator_core is drawn again for the parked tail, the split bias ports and the layout review's repairs: shielded base lines, a substrate ring contacted to vss on every side, the latch's cross-coupled pairs with their drains shared alike and end dummies, and the output shield over its whole span. It is 25732.74 um^2 (signoff's comparator_core.area_um2) and carries 966.51 fF of extracted wiring (comparator_core.wiring_fF). Its own configuration passes DRC in the kit's KLayout deck, LVS, extraction and its decision-time row, and the planted layout fault fails its LVS. The benches simulate signoff's extraction with selft=0 put back on the npn13G2 and the 36 all-vss dummy npn13G2 left out (see the design notes). The coupling between each base and each collector in that extraction (`python3 layout/coupling.py build/layout/comparator_core.pex.spice --pair inp xpreamp_colp ...` after `make all`):
+comparator_core is drawn again for the parked tail, the split bias ports and the layout review's repairs: shielded base lines, a substrate ring contacted to vss on every side, the latch's cross-coupled pairs with their drains shared alike and end dummies, and the output shield over its whole span. It is 25732.74 um^2 (signoff's comparator_core.area_um2) and carries 966.51 fF of extracted wiring (comparator_core.wiring_fF). Its own configuration passes DRC in the kit's KLayout deck, LVS, extraction and its decision-time row, and the planted layout fault fails its LVS. That deck reports the space beside a wide line (M1.e, M1.f, Mn.e and Mn.f) only where the line beside it is narrow, so the tests also run `python3 layout/wide_space.py build/layout/comparator_core.gds`, which checks those rules on Metal1 to Metal5 and finds no place under them in the core. It finds the 72 places under M2.e of a planted fault that draws the array's near collector lines 0.23 um from the npn13G2 emitter metal (tests/test_wide_space.py). The benches simulate signoff's extraction with selft=0 put back on the npn13G2 and the 36 all-vss dummy npn13G2 left out (see the design notes). The coupling between each base and each collector in that extraction (`python3 layout/coupling.py build/layout/comparator_core.pex.spice --pair inp xpreamp_colp ...` after `make all`):
 
 | Base | Collector colp | Collector coln |
 |---|---|---|
-| inp | 0.543 fF | 0.003 fF |
-| inn | 0.003 fF | 0.543 fF |
+| inp | 0.542 fF | 0.003 fF |
+| inn | 0.003 fF | 0.542 fF |
 
-The two collectors share 35.25 fF, and each base carries 131 fF of wiring in all, most of it to the shields. The schematic-to-extracted comparison of noise, offset and decision time was made for the first drawing and has not been run again on this one; the comparator figures in the table above are on the extracted core.
+The two collectors share 35.27 fF, and each base carries 131 fF of wiring in all, most of it to the shields. The schematic-to-extracted comparison of noise, offset and decision time was made for the first drawing and has not been run again on this one; the comparator figures in the table above are on the extracted core.
 
 ![The drawn comparator core](doc/plots/comparator_core.png)
 
@@ -149,7 +149,7 @@ The plot comes from the clock_return bench at tt (`make plot-clock`). The clock 
 
 ## Set-up
 
-The project needs ngspice 45 with XSPICE and vlnggen, xschem, Verilator, Icarus Verilog, Magic and KLayout (with its Python module in `$PYTHON_EXE` for `make plot-layout`), the stock OpenROAD flow under `$FLOW_HOME`, Python 3 with NumPy (and matplotlib for the plots), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending list (signoff/pending).
+The project needs ngspice 45 with XSPICE and vlnggen, xschem, Verilator, Icarus Verilog, Magic and KLayout (with its Python module in `$PYTHON_EXE` for `make plot-layout`), the stock OpenROAD flow under `$FLOW_HOME`, Python 3 with NumPy and the klayout module (for layout/wide_space.py and its tests; matplotlib for the plots), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command installed on this machine. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending list (signoff/pending).
 
 | Command | What it does |
 |---|---|
@@ -161,6 +161,7 @@ The project needs ngspice 45 with XSPICE and vlnggen, xschem, Verilator, Icarus 
 | `make plot-clock` | the clock_return run at tt drawn into doc/plots/clock_return_tt.png |
 | `make crossings` | each block's shortest bench at the crossings of benches/crossings.toml (outside CI), see doc/crossings.rst |
 | `make layout` | draws comparator_core in Magic into build/layout |
+| `python3 layout/wide_space.py build/layout/comparator_core.gds` | the space beside wide lines (M1.e, M1.f, Mn.e, Mn.f), which the kit's deck passes where both lines are wide; run by the tests |
 | `make plot-layout` | the drawn core into doc/plots/comparator_core.png |
 | `make plot-model` | the model's spectrum and linearity at tt into doc/plots |
 | `make tester` | the tester's thresholds on transistors at tt (outside CI) |
