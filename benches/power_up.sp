@@ -21,7 +21,9 @@
 * SUPPLIES
 * The transient stalls in the preamplifier's npn13G2 with larger steps: at
 * ss_cold no operating point is found with vdda up and every vdd node floating,
-* and 1 us steps stalled at two crossings, so the step is held to 0.2 us.
+* 1 us steps stalled at two crossings, and 0.2 us steps at ss_cold as vdda
+* rose through 0.65 V, after a change of some fF in the extraction, so the step
+* is held to 0.1 us.
 vvdda vdda 0 pwl(0 0 {ta0} 0 {ta1} {vdda} {ta2} {vdda} {ta3} 0)
 vvdd vdd 0 pwl(0 0 {td0} 0 {td1} {vdd} {tb0} {vdd} {tb1} 0.7 {tb2} 0.7 {tb3} {vdd} {td2} {vdd} {td3} 0)
 
@@ -143,7 +145,7 @@ foreach index 1 2 3 4
     set stop = 589u
   end
   reset
-  tran 0.2u $stop 0 0.2u
+  tran 0.1u $stop 0 0.1u
   let time_end = vecmax(time)
 
   * A measure that finds nothing keeps these values, which fail the rows.

@@ -143,7 +143,7 @@ power_up bench convergence
    The full-scale case first stalled when vdd rose, because the bench held every sar_ctrl output low, which opened top_switch and input_tg and forced code 0 onto a full-scale input (top plates at 0.54 V and 2.46 V). smp_top and smp_in now come from a tie-high cell on vdd, as sar_ctrl's reset state gives them. At ss_cold no operating point was found with vdda up and every vdd node floating, and at ff_hot the transient stalled while the pins rose with vdda. vdda now ramps from 0 V over 10 us, then the pins from 10 to 20 us, and vdd rises over 100 us. These are bench changes only.
 
 power_up bench at the crossings
-   At ff_hot_low_supply and ss_cold_split the power_up bench stopped with "timestep too small" in the preamplifier's npn13G2, at the vdda ramp and where vdd rises. Holding the time step to 0.2 us (from 1 us) lets it converge at every corner and crossing, and the figures at the sign-off corners did not move.
+   At ff_hot_low_supply and ss_cold_split the power_up bench stopped with "timestep too small" in the preamplifier's npn13G2, at the vdda ramp and where vdd rises. Holding the time step to 0.2 us (from 1 us) let it converge at every corner and crossing, and the figures at the sign-off corners did not move. When the array's collector lines moved for M2.e (Collector lines close to the emitter metal, below), the extraction changed by a few fF, and at ss_cold both vdda-first cases stopped at 2.2 us, as vdda rose through 0.65 V. Where the step collapses is that sensitive to the netlist, so the step is now held to 0.1 us: in ``signoff sim signoff/rolsar.toml power_up --corner tt,ss_cold,ff_hot`` every case ran to its end at the three corners, with the figures that the README gives to their printed digits. The crossings were not run again with it.
 
 Full-scale codes at 125 C with the slow HBT
    At the tt_hot_slow_hbt crossing the centres of codes 12 and 1012 converted to 13 and 1011. This meets the 1 LSB of the DC row with no margin, and it is the direction of both the base charge and the drivers' NMOS leakage. doc/crossings.rst keeps the figures.
