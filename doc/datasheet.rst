@@ -5,7 +5,7 @@ rolsar is a 10-bit, 1 MS/s differential SAR ADC hard macro on IHP SG13G2 for the
 
 Full scale is 2.0 V peak-to-peak differential around a 0.5 V input common mode, from a 1.0 V reference, so one LSB is 1.953 mV. The output code is offset binary, 511 at zero input, and an over-range input gives 0 or 1023.
 
-Each figure below names its source: the Python model, the schematic, or the extracted comparator core (the rest of the converter is simulated from its schematics). Unless another run is named, the figures come from one run of .ci/run on a clean clone of commit ca72401, that is `make test` and `signoff run` on signoff/rolsar.toml and signoff/comparator_core.toml (2736 s on eight cores).
+Each figure below names its source: the Python model, the schematic, or the extracted comparator core (the rest of the converter is simulated from its schematics). Unless another run is named, the figures come from one run of .ci/run on a clean clone of commit 51dac45, that is `make test` and `signoff run` on signoff/rolsar.toml and signoff/comparator_core.toml (3121 s on eight cores).
 
 Pins
 ----
@@ -140,14 +140,14 @@ Limits are the specification's, unless the row is marked as a project row. Typic
      - converter
    * - Gain at firing of the last two bits over the noise bench's gain (project row)
      - at least 0.8
-     - 1.177
-     - 1.151 (ss_cold)
+     - 1.176
+     - 1.150 (ss_cold)
      - extracted core
      - converter
    * - Comparator input-referred noise at the last bit's firing, estimate from .noise
      - 200 uV (stretch 100 uV; project row 80 uV, unmet)
      - 85.7 uV
-     - 123.0 uV (ff_hot)
+     - 122.9 uV (ff_hot)
      - extracted core
      - noise
    * - Comparator offset sigma at the last bit's firing, 30 samples, untrimmed
@@ -164,14 +164,14 @@ Limits are the specification's, unless the row is marked as a project row. Typic
      - decide
    * - Largest npn13G2 Vce
      - 1.5 V
-     - 0.989 V
-     - 1.031 V (ss_cold)
+     - 0.990 V
+     - 1.032 V (ss_cold)
      - extracted core
      - vce
    * - SNDR at -1 dBFS, worst of 10 mismatch draws
      - 58 dB (stretch 60 dB)
-     - 60.47 dB
-     - 60.47 dB (ff_hot)
+     - 60.48 dB
+     - 60.46 dB (ff_hot)
      - model
      - model
    * - Model against transistors, eight inputs
@@ -218,8 +218,8 @@ Limits are the specification's, unless the row is marked as a project row. Typic
      - testmode
    * - Vce with the clock stopped 3 ms in either phase (project row)
      - 1.5 V
-     - 1.001 V
-     - 1.034 V (ss_cold)
+     - 1.002 V
+     - 1.035 V (ss_cold)
      - extracted core
      - clock_stop
    * - First conversion after a 1.5 us clock stop (project row)
@@ -301,7 +301,7 @@ Area
      - 25733 um^2
      - signoff's comparator_core.area_um2
    * - Its wiring capacitance
-     - 966.5 fF
+     - 966.9 fF
      - signoff's comparator_core.wiring_fF
    * - sar_ctrl, placed and routed
      - 4385 um^2 of cells (294 cells)

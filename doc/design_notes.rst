@@ -385,4 +385,4 @@ Settle timer wiring
    The ramp and run nodes carried 21 and 23 fF of wiring. The run track had pre_en and done beside it (7.4 and 6.2 fF), so it now has an empty track on either side, and the timer's PMOS lead the upper row, next to its NMOS at the end of the lower row. ramp and run carry 18.4 and 20.9 fF.
 
 Collector lines close to the emitter metal
-   In the npn array each row's near collector line, 0.4 um wide on metal2, ran 0.23 um above the metal2 of the emitter in the kit's npn13G2 cell, which is 1.85 x 1.555 um, at each of the nine units under it in the eight inner rows. Both are wider than 0.39 um, so M2.e asks for 0.24 um: 72 places. The kit's KLayout deck, as signoff's DRC runs it, reported none of them, because its M1.e and Mn.e (and M1.f and Mn.f) report only where the line beside the wide one is narrow. The collector lines are now drawn 1.25 and 2.45 um above each unit, 0.28 um from the emitter metal and still 1.2 um apart, like the base lines, whose near line was already 0.265 um below it. layout/wide_space.py checks those four rules on Metal1 to Metal5 of the built core in the tests, and finds the 72 places again in a copy with the lines moved back (tests/faults/collector_line_near_emitter.patch). colp and coln share 35.27 fF and the core carries 966.86 fF of wiring (``layout/coupling.py`` on the extraction of this drawing), where the README's CI run gave 35.25 and 966.51 fF before.
+   In the npn array each row's near collector line, 0.4 um wide on metal2, ran 0.23 um above the metal2 of the emitter in the kit's npn13G2 cell, which is 1.85 x 1.555 um, at each of the nine units under it in the eight inner rows. Both are wider than 0.39 um, so M2.e asks for 0.24 um: 72 places. The kit's KLayout deck, as signoff's DRC runs it, reported none of them, because its M1.e and Mn.e (and M1.f and Mn.f) report only where the line beside the wide one is narrow. The collector lines are now drawn 1.25 and 2.45 um above each unit, 0.28 um from the emitter metal and still 1.2 um apart, like the base lines, whose near line was already 0.265 um below it. layout/wide_space.py checks those four rules on Metal1 to Metal5 of the built core in the tests, and finds the 72 places again in a copy with the lines moved back (tests/faults/collector_line_near_emitter.patch). colp and coln share 35.27 fF and the core carries 966.86 fF of wiring (``layout/coupling.py`` on the extraction of this drawing), where the earlier drawing gave 35.25 and 966.51 fF. Several figures of the converter on the extracted core moved a little, the most the tail current's change at ff_hot (0.66 to 0.61%) and the last bits' gain ratio there (1.185 to 1.190); the README gives them from the clean-clone CI run of 51dac45.

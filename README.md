@@ -40,7 +40,7 @@ Leaf cells are xschem schematics in xschem/, drawn as wired circuits with a note
 
 ## Results
 
-Each figure names its source: the Python model, the schematic, or the drawn and extracted comparator core (comparator_core is drawn in Magic; the rest of the converter is simulated from its schematics). Unless another run is named, the figures come from one run of .ci/run on a clean clone of commit ca72401, with HOME empty: `signoff run` ended SIGNOFF PASS on signoff/comparator_core.toml and SIGNOFF OPEN on signoff/rolsar.toml, where the one failing row, noise_margin, is on the pending list. Its spec check took 2414 s, and the whole run 2736 s on eight cores. A second clean-clone run of 8218a73, whose changes since are documents, sheet notes and one deck comment, gave the same figures in 2553 s. Its tables are build/signoff/*/spec/table.md. doc/datasheet.rst carries the same figures with their operating conditions.
+Each figure names its source: the Python model, the schematic, or the drawn and extracted comparator core (comparator_core is drawn in Magic; the rest of the converter is simulated from its schematics). Unless another run is named, the figures come from one run of .ci/run on a clean clone of commit 51dac45, with HOME empty: `signoff run` ended SIGNOFF PASS on signoff/comparator_core.toml and SIGNOFF OPEN on signoff/rolsar.toml, where the one failing row, noise_margin, is on the pending list. Its spec check took 2732 s, and the whole run 3121 s on eight cores. Its tables are build/signoff/*/spec/table.md. doc/datasheet.rst carries the same figures with their operating conditions.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
@@ -49,23 +49,23 @@ Each figure names its source: the Python model, the schematic, or the drawn and 
 | Inputs 0.25 LSB either side of the threshold of code 512, wrong codes (project row) | 0 | 0 | 0 | 0 | extracted | converter |
 | Inputs 0.25 LSB either side of the thresholds of codes 595 and 13, wrong codes (project row) | 0 | 0 | 0 | 0 | extracted | converter |
 | Centres of codes 12, 594 and 1012 at 40% and at 60% duty, worst error (project row) | 0 LSB | 0 | 0 | 0 | extracted | converter |
-| Gain at firing of the last two bits at 40, 50 and 60% duty, least, over the noise bench's gain (project row) | at least 0.8 | 8.94 / 7.60 = 1.177 | 11.68 / 10.15 = 1.151 | 6.37 / 5.37 = 1.185 | extracted | converter |
-| Largest change of the tail current while the pair conducts, one conversion at 40, 50 and 60% duty (project row) | 2% | 0.69 | 0.82 | 0.66 | extracted | converter |
-| Spread of the settle timer's release over the ten bits (project row) | 1 ns | 0.51 | 0.42 | 0.60 | extracted | converter |
+| Gain at firing of the last two bits at 40, 50 and 60% duty, least, over the noise bench's gain (project row) | at least 0.8 | 8.931 / 7.596 = 1.176 | 11.662 / 10.145 = 1.150 | 6.392 / 5.373 = 1.190 | extracted | converter |
+| Largest change of the tail current while the pair conducts, one conversion at 40, 50 and 60% duty (project row) | 2% | 0.69 | 0.80 | 0.61 | extracted | converter |
+| Spread of the settle timer's release over the ten bits (project row) | 1 ns | 0.50 | 0.43 | 0.59 | extracted | converter |
 | Power from both supplies at 1 MS/s (spec 1000 uW; project row 300 uW at tt) | 1000 uW, 300 uW | 208.1 | 165.3 | 263.0 | extracted | converter |
-| Comparator input-referred noise at the last bit's firing, worse duty limit (estimate from .noise) | 200 uV, stretch 100 | 85.7 | 64.3 | 123.0 | extracted | noise |
-| The same against the project's margin row, **unmet, pending** | 80 uV | 85.7 | 64.3 | 123.0 | extracted | noise |
-| Comparator offset sigma at the last firing, worse duty limit, 30 samples, untrimmed | 1.5 mV | 0.89 | 0.69 | 1.23 | extracted | offset |
+| Comparator input-referred noise at the last bit's firing, worse duty limit (estimate from .noise) | 200 uV, stretch 100 | 85.7 | 64.3 | 122.9 | extracted | noise |
+| The same against the project's margin row, **unmet, pending** | 80 uV | 85.7 | 64.3 | 122.9 | extracted | noise |
+| Comparator offset sigma at the last firing, worse duty limit, 30 samples, untrimmed | 1.5 mV | 0.89 | 0.70 | 1.23 | extracted | offset |
 | Decision time at 1 mV | 8 ns | 3.62 | 3.71 | 3.95 | extracted | decide |
 | The core's own decision time (comparator_core.toml, project row) | 8 ns | 3.74 | 3.78 | 4.12 | extracted | decide_core |
-| Largest npn13G2 Vce | 1.5 V | 0.989 | 1.031 | 0.824 | extracted | vce |
-| SNDR at -1 dBFS, worst of 10 mismatch draws | 58 dB, stretch 60 | 60.47 | 60.57 | 60.47 | model | model |
+| Largest npn13G2 Vce | 1.5 V | 0.990 | 1.032 | 0.826 | extracted | vce |
+| SNDR at -1 dBFS, worst of 10 mismatch draws | 58 dB, stretch 60 | 60.48 | 60.57 | 60.46 | model | model |
 | Model against transistors, eight inputs (model_agreement 1 LSB; model_exact, project row, 0) | 1 LSB, 0 | 0 | 0 | 0 | model, extracted | converter |
-| Tester on the model: largest weight error / offset error | | 0.017 LSB / 0.004 mV | 0.017 LSB / 0.001 mV | 0.039 LSB / 0.007 mV | model | model |
+| Tester on the model: largest weight error / offset error | | 0.017 LSB / 0.008 mV | 0.017 LSB / -0.0001 mV | 0.039 LSB / 0.009 mV | model | model |
 | Test mode, correct decisions of 8 | 8 | 8 | 8 | 8 | extracted | testmode |
 | Codes 0 and 1023 against the opposite full-scale input (project row) | 2 | 2 | 2 | 2 | extracted | testmode |
 | Largest reverse Vbe in those frames (project row) | 1.5 V | 1.315 | 1.209 | 1.354 | extracted | testmode |
-| Vce with the clock stopped 3 ms in either phase (project row) | 1.5 V | 1.001 | 1.034 | 0.837 | extracted | clock_stop |
+| Vce with the clock stopped 3 ms in either phase (project row) | 1.5 V | 1.002 | 1.035 | 0.839 | extracted | clock_stop |
 | First conversion after a 1.5 us stop in either phase, error (project row) | 1 LSB | 0 | | | extracted | clock_return |
 | Current from vref / into an input while vdd is absent (project rows) | 1 uA | 0.0019 / 0.064 | 0.0019 / 0.070 | 0.016 / 0.072 | extracted | power_up |
 | Current from vref / into an input while vdda is absent, every pin at 0.3 V, tracking and converting (project rows) | 1 uA | 0.00005 / 0.00002 | 0.00004 / 0.000009 | 0.0015 / 0.0021 | extracted | power_up |
@@ -79,7 +79,7 @@ Each figure names its source: the Python model, the schematic, or the drawn and 
 | Level-shifter delay, vdda 2.97 / 3.63 V (project row) | 5 ns | 1.92 / 1.65 | 1.99 / 1.83 | 2.12 / 1.79 | schematic | shifter |
 | MSB driver time constant, through the vref_switch (project row) | 1.2 ns | 0.63 | 0.70 | 0.55 | schematic | driver |
 | vref_switch on-resistance at 1.0 V (project row) | 10 ohm | 6.25 | 6.48 | 7.04 | schematic | driver |
-| Time from top_switch opening to input_tg opening (project row) | at least 20 ns | 33.6 | 33.6 | 33.5 | schematic | converter |
+| Time from top_switch opening to input_tg opening (project row) | at least 20 ns | 33.5 | 33.6 | 33.5 | schematic | converter |
 | clk_watch trip time, clock stopped low / high (project rows) | 200 to 1000 ns | 423 / 423 | 431 / 431 | 410 / 410 | schematic | clk_watch |
 | clk_watch false trips at 12 MHz, 40% and 60% duty (project row) | 0 | 0 | 0 | 0 | schematic | clk_watch |
 | clk_watch supply current (project row) | 1 uA | 0.25 | 0.22 | 0.36 | schematic | clk_watch |
@@ -88,7 +88,7 @@ Each figure names its source: the Python model, the schematic, or the drawn and 
 | Outputs unknown after reset (Icarus) | 0 | 0 | | | RTL | reset |
 | Flow: route violations / worst setup / worst hold slack, slow and fast corners, 5% derate | 0 / at least 0 / at least 0 ns | 0 / 15.62 / 0.11 | | | OpenROAD | flow |
 | Flow: worst recovery / removal slack of the asynchronous resets (project rows) | at least 0 ns | 39.84 / 0.18 | | | OpenROAD | flow |
-| CI wall time on a clean clone, eight cores (project target) **unmet, pending** | 1800 s | 2736 s (2553 s on 8218a73) | | | | .ci/run |
+| CI wall time on a clean clone, eight cores (project target) **unmet, pending** | 1800 s | 3121 s | | | | .ci/run |
 
 Rows judged at tt alone (power_margin, clock_return, brown_out, and the logic and flow rows) print their other corners' figures in the same run where a bench makes them. The converter bench runs 22 decks a corner: the eight code centres, the two carry cases, inputs 0.25 LSB either side of the thresholds of codes 512, 595 and 13 at 50% duty, and the centres of codes 12, 594 and 1012 at 40% and at 60% duty. Every one of them converted to its own code at every corner in this run. The gain at firing is the preamplifier's output difference over its input at the instant the latch fires, printed for every bit of the code-594 conversions; the last two bits' least is set against the gain through which the noise bench refers its noise, taken by the converter bench from the noise bench's own deck.
 
@@ -100,7 +100,7 @@ vdd and vdda may come up and go down in either order, with rst_n low while vdda 
 
 ### The drawn core
 
-comparator_core is drawn again for the parked tail, the split bias ports and the layout review's repairs: shielded base lines, a substrate ring contacted to vss on every side, the latch's cross-coupled pairs with their drains shared alike and end dummies, and the output shield over its whole span. It is 25732.74 um^2 (signoff's comparator_core.area_um2) and carries 966.51 fF of extracted wiring (comparator_core.wiring_fF). Its own configuration passes DRC in the kit's KLayout deck, LVS, extraction and its decision-time row, and the planted layout fault fails its LVS. That deck reports the space beside a wide line (M1.e, M1.f, Mn.e and Mn.f) only where the line beside it is narrow, so the tests also run `python3 layout/wide_space.py build/layout/comparator_core.gds`, which checks those rules on Metal1 to Metal5 and finds no place under them in the core. It finds the 72 places under M2.e of a planted fault that draws the array's near collector lines 0.23 um from the npn13G2 emitter metal (tests/test_wide_space.py). The benches simulate signoff's extraction with selft=0 put back on the npn13G2 and the 36 all-vss dummy npn13G2 left out (see the design notes). The coupling between each base and each collector in that extraction (`python3 layout/coupling.py build/layout/comparator_core.pex.spice --pair inp xpreamp_colp ...` after `make all`):
+comparator_core is drawn again for the parked tail, the split bias ports and the layout review's repairs: shielded base lines, a substrate ring contacted to vss on every side, the latch's cross-coupled pairs with their drains shared alike and end dummies, and the output shield over its whole span. It is 25732.74 um^2 (signoff's comparator_core.area_um2) and carries 966.86 fF of extracted wiring (comparator_core.wiring_fF). Its own configuration passes DRC in the kit's KLayout deck, LVS, extraction and its decision-time row, and the planted layout fault fails its LVS. That deck reports the space beside a wide line (M1.e, M1.f, Mn.e and Mn.f) only where the line beside it is narrow, so the tests also run `python3 layout/wide_space.py build/layout/comparator_core.gds`, which checks those rules on Metal1 to Metal5 and finds no place under them in the core. It finds the 72 places under M2.e of a planted fault that draws the array's near collector lines 0.23 um from the npn13G2 emitter metal (tests/test_wide_space.py). The benches simulate signoff's extraction with selft=0 put back on the npn13G2 and the 36 all-vss dummy npn13G2 left out (see the design notes). The coupling between each base and each collector in that extraction (`python3 layout/coupling.py build/layout/comparator_core.pex.spice --pair inp xpreamp_colp ...` after `make all`):
 
 | Base | Collector colp | Collector coln |
 |---|---|---|
@@ -129,7 +129,7 @@ sar_ctrl passes its self-checking bench (132578 checks over 459 conversions, 116
 
 Each block's shortest bench was also run once at five crossings that the corners leave out (slow and cold with fast passives, fast and hot with slow passives, fast and hot at the lowest supplies, 125 C with the slow HBT, and ss at -40 C with vdda 3.63 V), on the extracted core at commit ca72401 (`make crossings`), with the converter's centres of codes 12, 594 and 1012 at 50% and 60% duty at two of them. doc/crossings.rst gives the figures and what did not run. Every row that ran held there, except that at 125 C with the slow HBT the centre of code 12 converts to 13 (within the DC row's 1 LSB, but not the duty_limits row's 0 LSB, which CI holds at the three corners), and the noise at the last firing reaches 164 uV (under 200 uV, over the stretch). The power_up bench stopped short in one case at two crossings. Inputs 0.25 LSB either side of the thresholds of codes 256 and 768 also convert to their own codes at all three corners (`make thresholds`, on the netlists of commit d32f5f0).
 
-The converter bench prints cpu_s_per_us, the mean analysis time of its decks divided by the simulated time. One simulated microsecond of the whole converter costs about 39 CPU seconds when the decks have the cores nearly to themselves (`signoff sim signoff/rolsar.toml converter --corner tt,ss_cold,ff_hot` on commit 3c9fce4, before the core was drawn), and 134 to 147 s in the CI run above (its converter bench's cpu_s_per_us at the three corners), where three corners of 22 decks (two at a time for each corner) shared the eight cores with the other benches; eleven ngspice processes were running at once when counted during the converter decks of an earlier clean-clone run (commit 51a9437). The project's target of 30 minutes for the whole CI run is not met (2736 s), and it stays on the pending list: the converter's 66 conversion decks alone took 180 CPU-minutes of analysis in that run, three quarters of what eight cores give in 30 minutes.
+The converter bench prints cpu_s_per_us, the mean analysis time of its decks divided by the simulated time. One simulated microsecond of the whole converter costs about 39 CPU seconds when the decks have the cores nearly to themselves (`signoff sim signoff/rolsar.toml converter --corner tt,ss_cold,ff_hot` on commit 3c9fce4, before the core was drawn), and 139 to 151 s in the CI run above (its converter bench's cpu_s_per_us at the three corners), where three corners of 22 decks (two at a time for each corner) shared the eight cores with the other benches; counted every 2 s through that run, up to 16 ngspice processes ran at once, 9.3 on average. The project's target of 30 minutes for the whole CI run is not met (3121 s), and it stays on the pending list: the converter's 66 conversion decks alone took 180 CPU-minutes of analysis in the CI run of ca72401, three quarters of what eight cores give in 30 minutes.
 
 ## One conversion
 
