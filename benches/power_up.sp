@@ -19,11 +19,10 @@
 .param t_conv=1
 
 * SUPPLIES
-* The transient stalls in the preamplifier's npn13G2 with larger steps: at
-* ss_cold no operating point is found with vdda up and every vdd node floating,
-* 1 us steps stalled at two crossings, and 0.2 us steps at ss_cold as vdda
-* rose through 0.65 V, after a change of some fF in the extraction, so the step
-* is held to 0.1 us.
+* The step is held to 0.1 us. With longer steps the transient stalls in the
+* preamplifier's npn13G2 at the supply ramps (at ss_cold, as vdda rises through
+* 0.65 V), and where it stalls moves with a few fF of the extraction. At
+* ss_cold no operating point is found with vdda up and every vdd node floating.
 vvdda vdda 0 pwl(0 0 {ta0} 0 {ta1} {vdda} {ta2} {vdda} {ta3} 0)
 vvdd vdd 0 pwl(0 0 {td0} 0 {td1} {vdd} {tb0} {vdd} {tb1} 0.7 {tb2} 0.7 {tb3} {vdd} {td2} {vdd} {td3} 0)
 

@@ -2,37 +2,49 @@
 
 The kit's layout rules (Metal1, section 5.16, and Metal(n), section 5.17) ask
 for more space beside a line wider than a limit, where the two run parallel
-for more than a length:
+for more than a length: M2.e, for one, asks for 0.24 um beside a line wider
+than 0.39 um over a run of more than 1.0 um. The space, width and run of each
+rule are read from the rule table that the kit's KLayout deck reads, for
+Metal1 and for Metal2 to Metal5.
 
-    rule   space   beside a line wider than   over a parallel run of more than
-    M1.e   0.22    0.30                       1.0      (um)
-    M1.f   0.60    10.0                       10.0
-    Mn.e   0.24    0.39                       1.0      (Metal2 to Metal5)
-    Mn.f   0.60    10.0                       10.0
-
-The kit's KLayout deck, as signoff runs it, reports these only where the line
-beside the wide one is itself narrow: it passed 72 places in the npn array
-where two lines wider than 0.39 um stood 0.23 um apart on Metal2. This script
-finds every pair of edges closer than the space over a projection longer than
-the run, where either edge bounds a part of its metal wider than the width
-over more than the run. It prints each layer's count and the first places,
-and exits 1 where any is found and 2 where the layout can't be read.
+That deck, as signoff runs it, reports these rules only where the line beside
+the wide one is itself narrow: it passed 72 places in the npn array where two
+lines wider than 0.39 um stood 0.23 um apart on Metal2. This script finds
+every pair of edges closer than the space over a projection longer than the
+run, where either edge bounds a part of its metal wider than the width over
+more than the run. It prints each rule's count and the first places, and
+exits 1 where any is found and 2 where the layout or the rule table can't be
+read.
 """
 
 import argparse
+import json
 import os
 import sys
 
 import klayout.db as db
 
-# name, GDS layer, space, width, run (um)
-RULES = [("M1.e", (8, 0), 0.22, 0.30, 1.0), ("M1.f", (8, 0), 0.60, 10.0, 10.0)]
-for _n, _layer in ((2, (10, 0)), (3, (30, 0)), (4, (50, 0)), (5, (67, 0))):
-    RULES += [(f"M{_n}.e", _layer, 0.24, 0.39, 1.0), (f"M{_n}.f", _layer, 0.60, 10.0, 10.0)]
+KIT_RULES = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+# Rule name, the table's key for its metal, and the metal's GDS layer
+METALS = [("M1", "M1", (8, 0)), ("M2", "Mn", (10, 0)), ("M3", "Mn", (30, 0)), ("M4", "Mn", (50, 0)), ("M5", "Mn", (67, 0))]
 
 
 class LayoutError(Exception):
     pass
+
+
+def rules(path=None):
+    """[(name, GDS layer, space, width, run in um), ...] from the kit's rule table."""
+    if path is None:
+        path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_RULES)
+    try:
+        with open(path) as table:
+            values = json.load(table)["drc_rules"]
+        return [(f"{metal}.{rule}", layer, float(values[f"{key}_{rule}"]), float(values[f"{key}_{rule}_w"]),
+                 float(values[f"{key}_{rule}_cr"]))
+                for metal, key, layer in METALS for rule in "ef"]
+    except (OSError, ValueError, KeyError, TypeError) as err:
+        raise LayoutError(f"no rule table at {path}: {err!r}") from None
 
 
 def read(path, top=None):
@@ -79,12 +91,13 @@ def violations(region, dbu, space, width, run):
     return sorted(found, key=lambda f: (f[1], f[2]))
 
 
-def check(path, top=None):
+def check(path, top=None, rule_table=None):
     """{rule: [(space, x, y), ...]} for every rule, empty lists where clean."""
+    table = rules(rule_table)
     layout, cell = read(path, top)
     regions = {}
     result = {}
-    for name, gds_layer, space, width, run in RULES:
+    for name, gds_layer, space, width, run in table:
         if gds_layer not in regions:
             regions[gds_layer] = metal(layout, cell, gds_layer)
         result[name] = violations(regions[gds_layer], layout.dbu, space, width, run)
@@ -96,9 +109,10 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("--top", help="the cell to check; default the layout's one top cell")
     parser.add_argument("--show", type=int, default=5, help="places printed for each rule")
+    parser.add_argument("--rules", help="the kit's rule table; default the one under $PDK_ROOT")
     args = parser.parse_args(argv)
     try:
-        result = check(args.gds, args.top)
+        result = check(args.gds, args.top, args.rules)
     except LayoutError as err:
         print(f"wide_space: {err}", file=sys.stderr)
         return 2

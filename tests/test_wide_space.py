@@ -110,6 +110,21 @@ def test_garbled_layout_fails(tmp_path):
     assert wide_space.main([str(path)]) == 2
 
 
+def test_rule_values_are_the_kits():
+    table = {name: (space, width, run) for name, _, space, width, run in wide_space.rules()}
+    assert table["M1.e"] == (0.22, 0.3, 1.0)
+    assert table["M2.e"] == table["M5.e"] == (0.24, 0.39, 1.0)
+    assert table["M3.f"] == (0.6, 10.0, 10.0)
+
+
+def test_missing_or_garbled_rule_table_fails(tmp_path):
+    path = gds(tmp_path, [(M2, 0, 0, 1, 1)])
+    assert wide_space.main([path, "--rules", str(tmp_path / "nokit" / "rules.json")]) == 2
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"drc_rules": {"M1_e": 0.22}}')
+    assert wide_space.main([path, "--rules", str(garbled)]) == 2
+
+
 def test_absent_or_ambiguous_top_cell_fails(tmp_path):
     path = gds(tmp_path, [(M2, 0, 0, 1, 1)], tops=("TOP", "OTHER"))
     assert wide_space.main([path]) == 2
